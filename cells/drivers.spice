@@ -1,0 +1,111 @@
+* narzoom switch drivers
+
+* logic gates at minimum length, pfet twice the nfet
+.subckt dr_inv a y vdd vss
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends dr_inv
+
+.subckt dr_nand2 a b y vdd vss
+XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN1 y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN2 mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends dr_nand2
+
+.subckt dr_nand3 a b c y vdd vss
+XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XP2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XP3 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN1 y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XN2 m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XN3 m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+.ends dr_nand3
+
+* AND with both polarities out: yb = not(a and b), y = a and b
+.subckt dr_and2 a b y yb vdd vss
+XG a b yb vdd vss dr_nand2
+XI yb y vdd vss dr_inv
+.ends dr_and2
+
+.subckt dr_and3 a b c y yb vdd vss
+XG a b c yb vdd vss dr_nand3
+XI yb y vdd vss dr_inv
+.ends dr_and3
+
+* one group: the decision picks the high or the low level code, and the reference
+* switches close only while ref is high
+.subckt dr_group lo hi dec decb ref p pb n nb vdd vss
+XMH hi bit dec decb vdd vss dr_tg
+XML lo bit decb dec vdd vss dr_tg
+XI0 bit bitb vdd vss dr_inv
+XP ref bit p pb vdd vss dr_and2
+XN ref bitb n nb vdd vss dr_and2
+.ends dr_group
+
+* pass gate of the level mux, closed while on is high
+.subckt dr_tg a b on onb vdd vss
+XN a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP a onb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends dr_tg
+
+.subckt drivers vdd vss samp sar fine az dec
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 hi0 hi1 hi2 hi3 hi4 hi5 hi6 ph1 ph2 ph1e
++ vs vsb p0 pb0 n0 nb0 p1 pb1 n1 nb1 p2 pb2 n2 nb2 p3 pb3 n3 nb3 p4 pb4 n4 nb4
++ p5 pb5 n5 nb5 p6 pb6 n6 nb6 m mb t tb x xb s1 s1b s2 s2b fp fpb fn fnb aze azeb sel selb
+
+* decision in both polarities
+XD0 dec decb vdd vss dr_inv
+XD1 decb decr vdd vss dr_inv
+
+* mode lines
+XM0 samp sampb vdd vss dr_inv
+XM1 sar sarb vdd vss dr_inv
+XM2 ph2 ph2n vdd vss dr_inv
+
+* reference enable: ph2, or the whole cycle outside the sampling cycles
+XR0 ph2n samp refb vdd vss dr_nand2
+XR1 refb refn vdd vss dr_inv
+XR2 refn ref vdd vss dr_inv
+
+* sampling switches, one line for every bottom plate
+XS samp ph1 vs vsb vdd vss dr_and2
+
+* binary groups
+XG0 lo0 hi0 decr decb ref p0 pb0 n0 nb0 vdd vss dr_group
+XG1 lo1 hi1 decr decb ref p1 pb1 n1 nb1 vdd vss dr_group
+XG2 lo2 hi2 decr decb ref p2 pb2 n2 nb2 vdd vss dr_group
+XG3 lo3 hi3 decr decb ref p3 pb3 n3 nb3 vdd vss dr_group
+XG4 lo4 hi4 decr decb ref p4 pb4 n4 nb4 vdd vss dr_group
+XG5 lo5 hi5 decr decb ref p5 pb5 n5 nb5 vdd vss dr_group
+
+* extra unit: a normal unit in the fine pass, parked at vcm in the SAR pass
+XX0 ref sarb refx vdd vss dr_and2x
+XG6 lo6 hi6 decr decb refx p6 pb6 n6 nb6 vdd vss dr_group
+XX1 ref sar m mb vdd vss dr_and2
+
+* top plates to vcm and to the first integrator
+XT samp ph1e t tb vdd vss dr_and2
+XX fine ph2 x xb vdd vss dr_and2
+
+* second integrator: sample x1, transfer, and the feedback capacitor by the decision
+XI1 fine ph1 s1 s1b vdd vss dr_and2
+XI2 fine ph2 s2 s2b vdd vss dr_and2
+XFP fine ph2 decr fp fpb vdd vss dr_and3
+XFN fine ph2 decb fn fnb vdd vss dr_and3
+
+* reset and auto-zero
+XA0 az azi vdd vss dr_inv
+XA1 azi aze vdd vss dr_inv
+XA2 aze azeb vdd vss dr_inv
+
+* comparator input: the integrator outside the SAR pass
+XC0 sarb selb vdd vss dr_inv
+XC1 selb sel vdd vss dr_inv
+.ends drivers
+
+* AND gate with one output, for an internal enable
+.subckt dr_and2x a b y vdd vss
+XG a b yb vdd vss dr_nand2
+XI yb y vdd vss dr_inv
+.ends dr_and2x

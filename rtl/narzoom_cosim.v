@@ -1,0 +1,26 @@
+// narzoom controller for d_cosim
+
+// d_cosim maps the first node of a vector to its highest bit, so a deck lists
+// the inputs from dec down to clk and the outputs from test_out down to samp.
+module narzoom_cosim (
+  input  wire [3:0]  in,
+  output wire [34:0] out
+);
+
+  narzoom_ctrl ctrl (
+    .clk       (in[0]),
+    .rst_n     (in[1]),
+    .test_mode (in[2]),
+    .dec       (in[3]),
+    .samp      (out[0]),
+    .sar       (out[1]),
+    .fine      (out[2]),
+    .az        (out[3]),
+    .lo        (out[10:4]),
+    .hi        (out[17:11]),
+    .dout      (out[32:18]),
+    .valid     (out[33]),
+    .test_out  (out[34])
+  );
+
+endmodule

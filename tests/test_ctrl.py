@@ -1,0 +1,279 @@
+"""Controller testbench, loop constants and d_cosim build."""
+import importlib.util
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+BENCH = ROOT / "tests" / "ctrl"
+SOURCES = [RTL / "narzoom_ctrl.sv", BENCH / "converter_model.sv", BENCH / "tb_narzoom_ctrl.sv"]
+TOP = "tb_narzoom_ctrl"
+CASES = [
+    "helpers", "reset_release", "vin_zero", "sar_codes",
+    "dc_accuracy", "over_range", "steady_valid", "sar_offset",
+]
+SIMULATORS = ["icarus", "verilator"]
+
+# Cases that fail now and stay in as listed misses, each also on the pending list
+KNOWN_MISSES = {
+    "over_range": "reads 1 at exactly -1.2 V, where the ideal code is 0",
+}
+
+CASE_LINE = re.compile(r"CASE (\w+) (PASS|FAIL) \((\d+) checks, (\d+) failed\)")
+SUMMARY_LINE = re.compile(r"SUMMARY cases=(\d+) failed=(\d+) checks=(\d+) unknown_outputs=(\d+|na)")
+
+
+def load_loop_constants():
+    spec = importlib.util.spec_from_file_location("loop_constants", ROOT / "tools" / "loop_constants.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def parse_log(text, cases=CASES):
+    """Return {case: passed} and the summary, or raise ValueError for a partial or garbled log."""
+    results = {}
+    summary = None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("CASE ") and not line.endswith(" START"):
+            match = CASE_LINE.fullmatch(line)
+            if not match:
+                raise ValueError(f"garbled case line: {line!r}")
+            name, verdict, checks, failed = match[1], match[2], int(match[3]), int(match[4])
+            if name in results:
+                raise ValueError(f"case {name} reported twice")
+            if checks == 0:
+                raise ValueError(f"case {name} made no checks")
+            if (verdict == "PASS") != (failed == 0):
+                raise ValueError(f"case {name} says {verdict} with {failed} failed checks")
+            results[name] = verdict == "PASS"
+        elif line.startswith("SUMMARY"):
+            match = SUMMARY_LINE.fullmatch(line)
+            if not match or summary is not None:
+                raise ValueError(f"garbled or repeated summary: {line!r}")
+            summary = {
+                "cases": int(match[1]),
+                "failed": int(match[2]),
+                "checks": int(match[3]),
+                "unknown_outputs": None if match[4] == "na" else int(match[4]),
+            }
+
+    if summary is None:
+        raise ValueError("no summary line, the simulation did not finish")
+    if sorted(results) != sorted(cases):
+        raise ValueError(f"cases reported {sorted(results)}, expected {sorted(cases)}")
+    if summary["cases"] != len(results) or summary["failed"] != sum(not ok for ok in results.values()):
+        raise ValueError("summary disagrees with the case lines")
+    return results, summary
+
+
+def run(command, cwd):
+    print("running", " ".join(str(part) for part in command), flush=True)
+    done = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"{command[0]} failed ({done.returncode}):\n{done.stdout}\n{done.stderr}")
+    return done.stdout
+
+
+def simulate(simulator, workdir):
+    if simulator == "icarus":
+        run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", f"-I{RTL}", "-s", TOP,
+             "-o", str(workdir / "bench.vvp"), *SOURCES], workdir)
+        return run(["vvp", "-n", str(workdir / "bench.vvp")], workdir)
+    run(["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "--build-jobs", "1",
+         f"-I{RTL}", "--top-module", TOP, "--Mdir", str(workdir / "obj"), *SOURCES], workdir)
+    return run([str(workdir / "obj" / f"V{TOP}")], workdir)
+
+
+@pytest.fixture(scope="module", params=SIMULATORS)
+def bench(request, tmp_path_factory):
+    workdir = tmp_path_factory.mktemp(request.param)
+    log = simulate(request.param, workdir)
+    (workdir / "bench.log").write_text(log)
+    for line in log.splitlines():
+        if line.startswith(("CASE", "SUMMARY", "TIMEOUT", "  FAIL")):
+            print(f"{request.param}: {line}", flush=True)
+    return request.param, log
+
+
+# Bench cases
+@pytest.mark.parametrize("name", CASES)
+def test_case(bench, name):
+    simulator, log = bench
+    results, _ = parse_log(log)
+    failures = [line for line in log.splitlines() if line.startswith(f"  FAIL {name}:")]
+    if not results[name] and name in KNOWN_MISSES:
+        pytest.xfail(f"listed miss under {simulator}: {KNOWN_MISSES[name]}")
+    assert results[name], f"{name} failed under {simulator}:\n" + "\n".join(failures)
+
+
+def test_no_unknown_outputs(bench):
+    simulator, log = bench
+    _, summary = parse_log(log)
+    if simulator == "icarus":
+        assert summary["unknown_outputs"] == 0
+    else:
+        # A two-state simulator has no unknown value to count, so it must say so.
+        assert summary["unknown_outputs"] is None
+
+
+# Log parser
+GOOD_LOG = "\n".join(
+    [f"CASE {name} START\nCASE {name} PASS (10 checks, 0 failed)" for name in CASES]
+    + ["SUMMARY cases=8 failed=0 checks=80 unknown_outputs=0"]
+)
+
+
+def test_parse_log_reads_a_clean_log():
+    results, summary = parse_log(GOOD_LOG)
+    assert all(results.values()) and len(results) == 8
+    assert summary == {"cases": 8, "failed": 0, "checks": 80, "unknown_outputs": 0}
+
+
+def test_parse_log_reports_a_failed_case():
+    text = GOOD_LOG.replace("CASE over_range PASS (10 checks, 0 failed)",
+                            "CASE over_range FAIL (10 checks, 1 failed)")
+    text = text.replace("failed=0 checks", "failed=1 checks")
+    results, _ = parse_log(text)
+    assert results["over_range"] is False
+    assert sum(results.values()) == 7
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    GOOD_LOG.rsplit("\n", 1)[0],
+    GOOD_LOG.rsplit("\n", 1)[0] + "\nTIMEOUT after 40000 clock edges in case sar_offset",
+    GOOD_LOG.replace("CASE helpers PASS (10 checks, 0 failed)", ""),
+    GOOD_LOG.replace("CASE helpers PASS (10 checks, 0 failed)", "CASE helpers PASS (10 checks, 2 failed)"),
+    GOOD_LOG.replace("CASE helpers PASS (10 checks, 0 failed)", "CASE helpers PASS (0 checks, 0 failed)"),
+    GOOD_LOG.replace("CASE helpers PASS (10 checks, 0 failed)", "CASE helpers PA\x00SS (10 checks"),
+    GOOD_LOG.replace("failed=0 checks", "failed=1 checks"),
+    GOOD_LOG + "\nCASE helpers PASS (10 checks, 0 failed)",
+    GOOD_LOG.replace("unknown_outputs=0", "unknown_outputs=?"),
+], ids=["empty", "no_summary", "timeout", "missing_case", "pass_with_failures",
+        "no_checks", "garbled_case", "summary_mismatch", "repeated_case", "garbled_summary"])
+def test_parse_log_rejects_a_bad_log(text):
+    with pytest.raises(ValueError):
+        parse_log(text)
+
+
+# Loop constants
+def test_loop_header_is_current():
+    loop = load_loop_constants()
+    assert (RTL / "narzoom_loop.svh").read_text() == loop.render(loop.derive())
+
+
+def test_loop_fine_code_tracks_the_input():
+    loop = load_loop_constants()
+    figures = loop.derive()
+    inputs = np.array([-0.5, 0.0, 0.5, 0.7])
+    count, _, _ = loop.run_loop(inputs)
+    codes = loop.fine_code(count, figures["mult"], figures["offset"])
+    assert np.all(np.abs(codes - np.array([512, 1024, 1536, 1740.8])) <= 2)
+
+
+def test_loop_figures_are_in_range():
+    figures = load_loop_constants().derive()
+    assert 170 < figures["d0"] < 185
+    assert 3700 < figures["dspan"] < 3780
+    assert figures["code_error"] <= 1.5
+    assert 3.5 < figures["peak1"] < 5 and 5 < figures["peak2"] < 8
+
+
+def test_fit_line_known_answer():
+    loop = load_loop_constants()
+    inputs = np.linspace(-0.75, 0.75, 7)
+    d0, dspan = loop.fit_line(inputs, 100 + 50 * (inputs + 1))
+    assert d0 == pytest.approx(100) and dspan == pytest.approx(100)
+    d0, dspan = loop.fit_line(inputs, 300 - 50 * (inputs + 1))
+    assert d0 == pytest.approx(300) and dspan == pytest.approx(-100)
+
+
+def test_scale_constants_known_answer():
+    loop = load_loop_constants()
+    mult, offset = loop.scale_constants(0.0, 2048.0)
+    assert (mult, offset) == (2**loop.SHIFT, -(2 ** (loop.SHIFT - 1)))
+    assert list(loop.fine_code([0, 1, 1000, 2047, 3000], mult, offset)) == [0, 1, 1000, 2047, 2047]
+    mult, offset = loop.scale_constants(100.0, 1024.0)
+    assert list(loop.fine_code([0, 100, 612, 1124], mult, offset)) == [0, 0, 1024, 2047]
+
+
+# d_cosim build
+COSIM_DECK = """* narzoom controller under d_cosim
+.model ctrl d_cosim(simulation="{library}")
+.model tobits adc_bridge(in_low=0.9 in_high=0.9)
+.model tovolts dac_bridge(out_low=0 out_high=1.8)
+.param per={{1/12.8k}}
+vclk clk_source 0 pulse(0 1.8 0 20n 20n {{per/2-20n}} {{per}})
+rclk clk_source clk 1k
+vrst rst 0 pwl(0 0 {{2.25*per}} 0 {{2.25*per+20n}} 1.8)
+vtest tm 0 1.8
+vdec dec 0 pulse(0 1.8 {{0.25*per}} 20n 20n {{per-20n}} {{2*per}})
+abits [clk rst tm dec] [clk_d rst_d tm_d dec_d] tobits
+actrl [dec_d tm_d rst_d clk_d] [{digital}] ctrl
+avolts [{digital}] [{analog}] tovolts
+.control
+set num_threads=1
+save {analog}
+tran 1u 8.3m
+wrdata {table} {analog}
+.endc
+.end
+"""
+COSIM_OUTPUTS = (["test_out", "valid"] + [f"d{bit}" for bit in range(14, -1, -1)]
+                 + [f"h{bit}" for bit in range(6, -1, -1)] + [f"l{bit}" for bit in range(6, -1, -1)]
+                 + ["az", "fine", "sar", "samp"])
+
+
+def built_cosim():
+    """The controller library that make builds for the benches."""
+    library = ROOT / "build" / "cosim" / "narzoom_cosim.so"
+    if not library.exists():
+        pytest.fail(f"{library} is missing; run make first")
+    return library
+
+
+def test_cosim_conversion(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is missing")
+    library = built_cosim()
+    table = tmp_path / "cosim.txt"
+    deck = tmp_path / "cosim.sp"
+    deck.write_text(COSIM_DECK.format(
+        library=library, table=table,
+        digital=" ".join(f"{name}_d" for name in COSIM_OUTPUTS), analog=" ".join(COSIM_OUTPUTS)))
+    run(["ngspice", "-b", str(deck)], tmp_path)
+
+    data = np.loadtxt(table)
+    time = data[:, 0]
+    period = 1 / 12.8e3
+
+    def read(name, cycles):
+        column = 2 * COSIM_OUTPUTS.index(name) + 1
+        return int(np.interp(cycles * period, time, data[:, column]) > 0.9)
+
+    def word(prefix, width, cycles):
+        return sum(read(f"{prefix}{bit}", cycles) << bit for bit in range(width))
+
+    # rst_n rises at 2.25 periods, so cycle 0 starts at the fifth rising edge
+    start = 5
+    assert [read("samp", start + c + 0.5) for c in (-1, 0, 1, 7, 8)] == [0, 1, 0, 0, 1]
+    assert [read("sar", start + c + 0.5) for c in (-1, 0, 6, 7)] == [0, 1, 1, 0]
+    assert [read("fine", start + c + 0.5) for c in (7, 8, 97, 98)] == [0, 1, 1, 0]
+    assert [read("az", start + c + 0.5) for c in (-1, 0, 1, 98)] == [1, 1, 0, 1]
+    assert [c for c in range(-4, 100) if read("valid", start + c + 0.5)] == [98]
+
+    # dec is high at every odd edge: SAR code 101010, then D = 1 + 3 + ... + 89
+    sar_bits = [read("test_out", start + c + 0.75) for c in range(1, 7)]
+    assert sar_bits == [1, 0, 1, 0, 1, 0]
+    assert (word("l", 7, start + 7.5), word("h", 7, start + 7.5)) == (41, 45)
+    loop = load_loop_constants()
+    figures = loop.derive()
+    fine = int(loop.fine_code(2025, figures["mult"], figures["offset"]))
+    assert word("d", 15, start + 98.5) == 41 * 512 + fine

@@ -1,0 +1,138 @@
+"""Tests of the bench measurements."""
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ideal code
+def test_ideal_code_known_values():
+    assert measure.ideal_code(0.0) == 16384
+    assert measure.ideal_code(0.6) == 24576
+    assert measure.ideal_code(-0.6) == 8192
+    assert measure.ideal_code(73.2421875e-6) == 16385
+
+
+def test_ideal_code_saturates():
+    assert measure.ideal_code(-1.2) == 0
+    assert measure.ideal_code(-1.3) == 0
+    assert measure.ideal_code(1.2) == 32767
+    assert measure.ideal_code(1.25) == 32767
+
+
+def test_ideal_code_refuses_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.ideal_code(float("nan"))
+
+
+# ideal SAR code
+def test_sar_code_at_zero_is_31():
+    assert measure.ideal_sar_code(0.0) == 31
+
+
+@pytest.mark.parametrize("n", [3, 17, 32, 50, 62])
+def test_sar_code_beside_thresholds(n):
+    below = (n + 0.3) * measure.COARSE_LSB - 1.2
+    above = (n + 0.7) * measure.COARSE_LSB - 1.2
+    assert measure.ideal_sar_code(below) == n - 1
+    assert measure.ideal_sar_code(above) == n
+
+
+def test_sar_code_limits():
+    assert measure.ideal_sar_code(-1.2) == 0
+    assert measure.ideal_sar_code(1.2) == 63
+
+
+# worst error
+def test_worst_error_in_both_orders():
+    assert measure.worst_error([10, 20], [12, 15]) == 5
+    assert measure.worst_error([20, 10], [15, 12]) == 5
+    assert measure.worst_error([100, 7], [90, 30]) == 23
+    assert measure.worst_error([7, 100], [30, 90]) == 23
+
+
+def test_worst_error_refuses_mismatched_lists():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error([], [])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error([1, 2], [1])
+
+
+# tables
+def test_table_reads_columns():
+    table = measure.read_table(os.path.join(CASES, "table_good.txt"), ["time", "valid"])
+    assert table["valid"] == [0.0, 1.8, 0.0]
+    assert measure.rising_edges(table, "valid", 0.9) == [1e-05]
+
+
+def test_table_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "absent.txt"), ["time"])
+
+
+def test_table_garbled_line_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, "table_garbled.txt"), ["time", "valid"])
+
+
+def test_table_missing_column_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, "table_good.txt"), ["time", "test_out"])
+
+
+def test_value_outside_table_fails():
+    table = measure.read_table(os.path.join(CASES, "table_good.txt"), ["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(table, "valid", 1.0)
+
+
+# logic levels and words
+def test_logic_level_refuses_mid_rail():
+    assert measure.logic_level(1.7, 1.8) == 1
+    assert measure.logic_level(0.05, 1.8) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.logic_level(0.9, 1.8)
+
+
+def test_dout_word_bit_order():
+    table = {"time": [0.0]}
+    for bit in range(15):
+        table[f"d{bit}"] = [1.8 if bit in (0, 14) else 0.0]
+    assert measure.read_dout(table, 0.0, 1.8) == 16385
+
+
+def test_sar_code_msb_first():
+    period = 1.0
+    times = [0.25 * i for i in range(40)]
+    bits = {1: 0, 2: 1, 3: 1, 4: 1, 5: 1, 6: 1}
+    table = {"time": times, "test_out": [1.8 * bits.get(int(t), 0) for t in times]}
+    assert measure.read_sar_code(table, 0.0, period, 1.8) == 31
+
+
+# run-time record
+def test_rusage_segments():
+    record = measure.read_rusage(os.path.join(CASES, "rusage_good.txt"))
+    assert measure.per_segment(record) == [(5106, 0.5), (5100, 1.25)]
+
+
+def test_rusage_incomplete_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_rusage(os.path.join(CASES, "rusage_cut.txt"))
+
+
+# printed reports
+def test_runtime_report_numbers_segments(capsys):
+    measure.print_runtime(os.path.join(CASES, "rusage_good.txt"), first=3)
+    assert capsys.readouterr().out.split("\n")[:4] == [
+        "timepoints_3 = 5106", "cpu_s_3 = 0.5", "timepoints_4 = 5100", "cpu_s_4 = 1.2"]
+
+
+def test_worst_result_error_in_both_orders():
+    results = [(0.1, 100, 98), (0.2, 200, 207)]
+    assert measure.worst_result_error(results) == 7
+    assert measure.worst_result_error(results[::-1]) == 7
