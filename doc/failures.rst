@@ -121,6 +121,13 @@ A transistor conversion took four times its CPU budget
    bench therefore runs its three inputs as three ngspice processes at once, and the
    whole-converter mismatch row runs two samples, not more.
 
+CI over its 30-minute aim
+   The first CI run on a clean clone took 38 min 41 s on 8 cores and 295 CPU minutes. It
+   makes fourteen transistor conversions at 23 to 28 CPU minutes each under full load: the
+   convert bench at all three corners (its model-agreement row holds at every corner), the
+   edge bench at three corners and two mismatch samples. No fix is in yet. The conversion's
+   cost per timepoint is the lever, because the DC and edge rows need the conversions.
+
 reltol = 3e-3 flipped the decision latch
    reltol = 3e-3 halved the timepoints (25,387 for the edge conversion, 371 s), but in one
    3 ns step across the precharge the SR latch of the comparator jumped to the other state

@@ -13,7 +13,26 @@ narzoom is a 15-bit zoom incremental ADC macro in SKY130 for the on-die telemetr
 
 ## Results
 
-The table of results is taken from the sign-off run of this revision in CI.
+These figures come from the sign-off run that `.ci/run` made on a clean clone of commit 8c96c0b on 2026-12-20 (`signoff run signoff/narzoom.toml`, verdict SIGNOFF OPEN). Every figure comes from the schematic with estimated wire loads, on transistors with the controller in d_cosim where the whole converter runs. No block is drawn yet, and no figure comes from the model, which is not built yet.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| DC code error, three inputs inside ±1.1 V | at most 32 LSB | 1 LSB | tt |
+| code error beside a coarse transition | at most 64 LSB | 1 LSB | tt, slow_cold, fast_hot |
+| SAR code error in test mode | at most 1 coarse LSB | 0 | tt, slow_cold, fast_hot |
+| supply current | at most 25 uA | 5.89 uA | tt |
+| OTA1 DC gain | at least 72 dB | 86.05 dB | fast_hot |
+| OTA2 DC gain | at least 72 dB | 84.90 dB | slow_cold |
+| CMFB 1 phase margin | at least 50 deg | 90.4 deg | fast_hot |
+| CMFB 2 phase margin | at least 50 deg | 87.8 deg | fast_hot |
+| integrator 1 loop phase margin | at least 60 deg | 91.1 deg | fast_hot |
+| integrator 2 loop phase margin | at least 60 deg | 88.9 deg | fast_hot |
+| bias start-up | at most 100 us | 1.74 us | slow_cold |
+| comparator offset sigma, 30 samples | at most 8 mV | 2.48 mV | tt |
+| DC code error under mismatch, two samples | at most 32 LSB | 2 LSB | tt |
+| model SNDR, model agreement, controller bench, reset test, flow | | not measured | pending |
+
+The convert bench also ran its three inputs at slow_cold and fast_hot in the same run, where no row judges them yet: every code landed within 1 LSB of ideal. The reference current was 0.065 uA from each reference at typical. The run took 38 min 41 s on 8 cores, over the 30-minute aim, because a transistor conversion takes 23 to 28 CPU minutes on a fully loaded machine and the run makes fourteen of them.
 
 ## Ports
 
