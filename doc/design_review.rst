@@ -6,7 +6,8 @@ range, stability and start-up at the worst corner, the controller's sequences an
 of the longest run. Each finding below was shown by a failing case, and the plan was fixed
 before the circuits were drawn up. The table keeps the case, its severity, the fix and what
 covers it now. Where a part is not built yet, its case stands on the pending list that CI
-prints.
+prints. The figures in the failing cases are the review's own calculations on the plan,
+not runs of this project.
 
 .. list-table::
    :header-rows: 1

@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the converter was brought up, with its cause and its fix.
+Figures name the bench and corner that showed them. Runs made while a block was designed,
+in scratch decks outside the project, say so.
 
 Controller and co-simulation
 ----------------------------
@@ -13,12 +15,12 @@ Output bits 31 and up of the controller were wrong under d_cosim
 
 Fine bits captured from the next decision
    The controller first took each fine decision at the rising edge that ends its cycle, about
-   20 ns before the comparator fires again. In a transistor conversion at typical two fine
-   bits were taken wrong (D 41 counts low, 22 LSB), each at an edge where ngspice reported
+   20 ns before the comparator fires again. In a transistor conversion at typical (edge bench,
+   scratch copy in test mode) two fine bits were taken wrong (D 41 counts low, 22 LSB), each at an edge where ngspice reported
    ``XSPICE time is behind vtime``: the digital model had run past a time step that the
    analog solver then rejected. The controller now takes fine decisions on the falling edge,
    half a cycle clear of any change of the comparator, and SAR decisions stay on the rising
-   edge for the same reason. The same conversion then read 1 LSB from ideal.
+   edge for the same reason. The edge bench at typical then read 1 LSB from ideal.
 
 Controller test at exactly -1.2 V
    The over_range case expects 0 at exactly -1.2 V and reads 1. The ideal loop lands x2 on
@@ -33,18 +35,18 @@ First fine decision left undecided
    Integrator 2 leaves reset at exactly zero, and with no noise in a transient the
    symmetric StrongARM hung at 0.81 V on both latch nodes through phi1 and fell either way at
    precharge, after the controller had taken the bit. The DAC then used the other level,
-   and conversions at typical missed by up to 81 LSB. The latchn precharge device is now
+   and the convert bench at typical missed by up to 81 LSB. The latchn precharge device is now
    drawn at 0.5 um against 0.42 um, which resolves a zero input to dec = 1 within 1 us at
    every corner for 0.2 mV of systematic offset.
 
 Offset inflated by the tail kick
    A fast tail kicked the inputs by 0.22 V at each strobe, and the mismatch of the mux
    switches turned the kick into offset, with the two input paths disagreeing by up to
-   21 mV. The tail is now weak (l = 8 um) and the mux uses low-threshold switches.
+   21 mV (comparator bench, typical, mismatch samples, while designing). The tail is now weak (l = 8 um) and the mux uses low-threshold switches.
 
 Offset sigma of 5.9 and 8.5 mV at slow_cold
-   Standard mux switches were nearly off at 0.9 V on the slow corner. Low-threshold
-   switches bring it to 2.5 mV.
+   Standard mux switches were nearly off at 0.9 V on the slow corner (comparator bench,
+   slow_cold, while designing). Low-threshold switches bring it to 2.5 mV (10 samples).
 
 dec glitched
    Both latch outputs dip together before the latch regenerates, and the dip set a NAND SR
@@ -52,31 +54,35 @@ dec glitched
    latch, and the comparator bench fails a run in which dec glitches.
 
 Sub-millivolt decisions in the offset bench
-   At the default reltol one sample read -4 mV where the offset was +7.8 mV. The comparator
+   At the default reltol one sample read -4 mV where the offset was +7.8 mV (comparator
+   bench, typical, while designing). The comparator
    bench runs at reltol = 1e-5.
 
 Bias
 ----
 
 Bias current 36 % high at fast_hot
-   Temperature and the low-resistance corner both raise a beta multiplier's current. A
+   Temperature and the low-resistance corner both raise a beta multiplier's current
+   (startup bench, fast_hot, while designing). A
    narrow M1 against a wide M2 adds a threshold step to the resistor voltage that is flat
    in temperature, which brings fast_hot to +18 %.
 
 Start-up left the core near zero for 150 us
-   A diode-chain start-up injected into ngate while the cascodes were still off. A
+   A diode-chain start-up injected into ngate while the cascodes were still off (startup
+   bench, while designing). A
    sense-and-pull-down start-up replaced it, and settling now takes under 2 us.
 
 Integrators
 -----------
 
 Long narrow devices failed the model check at the slow corner
-   A w = 0.42 um, l = 20 um cascode bias device gave a negative Pclm at ss. It is now two
+   A w = 0.42 um, l = 20 um cascode bias device gave a negative Pclm at ss (ota1 bench,
+   slow_cold, while designing). It is now two
    devices of l = 15 um (nfet) or l = 10 um (pfet) in series.
 
 Mirror ratios off by 25 %
    Mirrors of unequal width missed their ratio in weak inversion, and the OTA1 tail ran at
-   1.8 uA instead of 1.2 uA. Every mirror is now built from one unit device and m.
+   1.8 uA instead of 1.2 uA (scratch transient at typical). Every mirror is now built from one unit device and m.
 
 OTA2 dead at its operating point
    Its folding nodes were named fp and fn, the names of the decision ports, so the ports
@@ -84,37 +90,39 @@ OTA2 dead at its operating point
 
 Output common mode railed in AC benches
    A switched-capacitor CMFB has no DC path, so the operating point put the x1 common mode
-   260 mV high. The benches set the CMFB control node with a source that acts at the
+   260 mV high (ota1 bench, typical, while designing). The benches set the CMFB control node with a source that acts at the
    operating point only, and 1 Gohm resistors give the open loop its DC path (1 Tohm was as
    weak as the junction gmin and moved the swing point to 1.6 V).
 
 Auto-zero noise
-   With 1.24 pF of offset storage the noise frozen at the end of auto-zero was 103 uV rms.
+   With 1.24 pF of offset storage the noise frozen at the end of auto-zero was 103 uV rms
+   (.noise in a scratch deck at typical).
    The storage capacitors are now 4.1 pF a side, which gives 79 uV rms.
 
 CMFB settling after power-up
    From a leakage-defined start the CMFB loops need about 8 cycles to settle, and an
-   auto-zero during that time stored 0.6 mV. The benches hold reset for twelve cycles after
-   power-up, and the datasheet asks the host for the same.
+   auto-zero during that time stored 0.6 mV (scratch transient at typical). The benches hold reset for twelve cycles after
+   power-up, and the port table of the README asks the host for the same.
 
 Phase generator
 ---------------
 
 Non-overlap gap too short at the fast corner
-   Gate delays alone give well under 1 ns between the phases at ff and 100 C. The gap now
-   comes from a 110 kohm poly resistor into a 0.2 pF MIM capacitor in each delay stage, 20 ns
-   at typical.
+   A hand estimate of the first delay stage, long-channel inverters into 50 fF, gave under
+   1 ns at ff and 100 C, so it was never simulated. The gap now comes from a 110 kohm poly
+   resistor into a 0.2 pF MIM capacitor in each delay stage, 18 to 20 ns between the phases
+   in a scratch transient of the phase generator and drivers at typical.
 
 Simulation time
 ---------------
 
-A transistor conversion took four times its CPU budget
+A transistor conversion took several times its CPU budget
    The plan allowed 4 CPU minutes a conversion. The first edge conversion took 1,007 s on a
    loaded machine and 910 s on a lightly loaded one, with 46,000 to 49,000 timepoints, about
    19 ms each. Most timepoints fall in the first 100 ns after each clock edge, where the
-   digital gates, the comparator and the switched capacitors move in turn. A looser
-   truncation tolerance (trtol = 30) and a higher iteration limit changed nothing, and KLU
-   saved 6 %. A maximum step of 10 us between edges, in place of 1 us, and single-device
+   digital gates, the comparator and the switched capacitors move in turn. In scratch runs
+   of the first 16 cycles at typical, a looser truncation tolerance (trtol = 30) and a higher
+   iteration limit changed nothing, and KLU saved 6 %. A maximum step of 10 us between edges, in place of 1 us, and single-device
    reference switches with a leaner decision mux (44 MOSFETs fewer) did not bring it near
    the budget: the convert bench at typical took 1,007 to 1,062 CPU seconds a conversion,
    with 47,000 to 48,500 timepoints, on a machine running eight simulations. The convert
