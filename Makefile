@@ -5,9 +5,9 @@ NGSPICE_SCRIPTS ?= /usr/local/share/ngspice/scripts
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid cosim loop test signoff check clean
+.PHONY: all gmid cosim gds picture loop test signoff check clean
 
-all: gmid cosim
+all: gmid cosim gds
 
 # sizing tables
 gmid: build/gmid/nfet_01v8.csv
@@ -29,6 +29,16 @@ build/cosim/narzoom_cosim.so: rtl/narzoom_cosim.v rtl/narzoom_ctrl.sv rtl/narzoo
 	cd build/cosim && ngspice vlnggen -- -I../../rtl --top-module narzoom_cosim ../../rtl/narzoom_cosim.v ../../rtl/narzoom_ctrl.sv
 	test -f $@
 
+# drawn DAC
+gds: build/gds/dac.gds
+
+build/gds/dac.gds: layout/dac.py
+	$(PYTHON) layout/dac.py $@
+
+# DAC layout picture for the docs, committed with its generator
+picture: build/gds/dac.gds
+	$(or $(PYTHON_EXE),python3) layout/picture.py build/gds/dac.gds doc/dac_layout.png
+
 # loop constants, committed with their generator
 loop:
 	$(PYTHON) tools/loop_constants.py
@@ -42,6 +52,12 @@ signoff: all
 check: test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# block benches at the crossings of the supply, temperature and passive ranges, outside CI
+# CROSSINGS_FLAGS passes more options to signoff sim, such as -j 2 or --out.
+.PHONY: crossings
+crossings: cosim gds
+	signoff sim crossings/narzoom_crossings.toml ota1 ota2 startup comparator dac sar $(CROSSINGS_FLAGS)
 
 clean:
 	rm -rf build

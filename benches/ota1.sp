@@ -1,8 +1,5 @@
 First integrator OTA: gain, CMFB and loop phase margins, supply current
 
-* Stand-in for the bias cell's output current, used by every ib source below
-.param ibias=0.5u
-
 .param period=78.125u half={period/2} gap=10n edge=2n early=5n
 .param vin=0.0375
 .param rclock=1k rref=100 rinput=1k
@@ -21,10 +18,19 @@ Vvinp vinpsource 0 {vcm+vin/2}
 Rvinp vinpsource vinp {rinput}
 Vvinn vinnsource 0 {vcm-vin/2}
 Rvinn vinnsource vinn {rinput}
-Iib ib 0 {ibias}
-Iibload ibload 0 {ibias}
-Iibopen ibopen 0 {ibias}
-Iibopenload ibopenload 0 {ibias}
+
+* Bias cells, one for each pair of integrators
+* Each has its own supply, so that supply_ua stays the first integrator's current. The
+* ammeters read the current that integrator 1 takes from ib1.
+Vddbias vddbias 0 {vdd}
+xbiasrun vddbias 0 ibsink ibload bias
+xbiasopen vddbias 0 ibopensink ibopenload bias
+Vib ib ibsink 0
+Vibopen ibopen ibopensink 0
+cwib ib 0 20f
+cwibload ibload 0 20f
+cwibopen ibopen 0 20f
+cwibopenload ibopenload 0 20f
 
 * Clocks for auto-zero in cycle 0 and three fine cycles after it
 * ph1 starts high so that every switched node has a DC path at time zero.
@@ -74,6 +80,12 @@ xload vddload 0 ibload x1p x1n x2p x2n vrefp vrefn vcm az azb s1 s1b s2 s2b fp f
 ccomparatorp x2p 0 30f
 ccomparatorn x2n 0 30f
 
+* Offset storage started off its zeroed charge
+* The operating point would zero the storage capacitors by itself, even with the
+* auto-zero switches open, so each side starts 5 mV off and the auto-zero phase
+* must remove it.
+.ic v(xrun.gp)=0.905 v(xrun.gn)=0.895
+
 * Operating point of the SC CMFB
 * The CMFB control nets have no DC path. For the operating point only, a
 * current source that is gone after 1 ns pushes each one until the output
@@ -121,7 +133,7 @@ Rcmopenload cmopenloadfix xopenload.cm 1G
 .control
 set num_threads=1
 set failed = 0
-save i(vdd) v(x1p) v(x1n) v(vcm) v(sp) v(sn) v(openap) v(openan) v(opengp) v(opengn)
+save i(vdd) i(vib) i(vibopen) v(x1p) v(x1n) v(vcm) v(sp) v(sn) v(openap) v(openan) v(opengp) v(opengn)
 + v(openx1p) v(openx1n) v(opencmo) v(opencmi) i(vbreakp) i(vbreakn) i(vbreakcm)
 
 * Run az and three fine cycles (period as in .param period)
@@ -146,7 +158,9 @@ let residual = -1e9
 meas tran residual avg summing from=$&residualfrom to=$&residualto
 let x1start = -1e9
 meas tran x1start find x1diff at=$&starttime
-if supplyavg < -1e8 | cmavg < -1e8 | residual < -1e8 | x1start < -1e8
+let ibavg = -1e9
+meas tran ibavg avg i(vib) from=$&tfrom to=$&tstop
+if supplyavg < -1e8 | cmavg < -1e8 | residual < -1e8 | x1start < -1e8 | ibavg < -1e8
   echo "bench error: a transient measurement failed"
   set failed = 1
 end
@@ -156,8 +170,26 @@ let value = cmavg*1e3
 set cm_error_mv = "$&value"
 let value = residual*1e6
 set residual_uv = "$&value"
+let value = abs(residual)*1e6
+set residual_abs_uv = "$&value"
 let value = x1start*1e3
 set x1_start_mv = "$&value"
+let value = ibavg*1e6
+set ib_ua = "$&value"
+if ibavg < 0.2u
+  echo "bench error: the running copy's bias gives less than 0.2 uA"
+  set failed = 1
+end
+
+* Check the open copy's bias
+op
+let ibopen = i(vibopen)
+let value = ibopen*1e6
+set ib_open_ua = "$&value"
+if ibopen < 0.2u
+  echo "bench error: the open copy's bias gives less than 0.2 uA"
+  set failed = 1
+end
 
 * Inject voltage into the differential loop, read the open-loop gain
 alter @vbreakp[acmag] = 0.5
@@ -277,6 +309,9 @@ echo "loop_ugf_khz = $loop_ugf_khz"
 echo "cmfb_ugf_khz = $cmfb_ugf_khz"
 echo "cm_error_mv = $cm_error_mv"
 echo "residual_uv = $residual_uv"
+echo "residual_abs_uv = $residual_abs_uv"
 echo "x1_start_mv = $x1_start_mv"
+echo "ib_ua = $ib_ua"
+echo "ib_open_ua = $ib_open_ua"
 .endc
 .end

@@ -1,8 +1,5 @@
 Second integrator OTA: gain, CMFB and loop phase margins, supply current
 
-* Stand-in for the bias cell's output current, used by every ib source below
-.param ibias=0.5u
-
 .param period=78.125u half={period/2} gap=10n edge=2n early=5n
 .param vin=0.0875
 .param rclock=1k rref=100 rinput=1k
@@ -21,9 +18,22 @@ Vvinp vinpsource 0 {vcm+vin/2}
 Rvinp vinpsource vinp {rinput}
 Vvinn vinnsource 0 {vcm-vin/2}
 Rvinn vinnsource vinn {rinput}
-Iib ib 0 {ibias}
-Iibdrive ibdrive 0 {ibias}
-Iibopen ibopen 0 {ibias}
+
+* Bias cells, one for the running pair and one for the open copy
+* Each has its own supply, so that supply_ua stays the second integrator's current. The
+* ammeters read the current that integrator 2 takes from ib2. The open copy's ib1 feeds the
+* diode that integrator 1 would present.
+Vddbias vddbias 0 {vdd}
+xbiasrun vddbias 0 ibdrive ibsink bias
+xbiasopen vddbias 0 ibopenspare ibopensink bias
+Vib ib ibsink 0
+Vibopen ibopen ibopensink 0
+xopenspare ibopenspare ibopenspare vddopen vddopen sky130_fd_pr__pfet_01v8 w=2 l=4 m=4 mult=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwib ib 0 20f
+cwibdrive ibdrive 0 20f
+cwibopen ibopen 0 20f
+cwibopenspare ibopenspare 0 20f
 
 * Clocks for auto-zero in cycle 0 and three fine cycles after it
 * ph1 starts high so that every switched node has a DC path at time zero.
@@ -114,7 +124,7 @@ Rcmopen cmopenfix opencmo 1G
 .control
 set num_threads=1
 set failed = 0
-save i(vdd) v(x2p) v(x2n) v(vcm) v(openap) v(openan) v(opengp) v(opengn)
+save i(vdd) i(vib) i(vibopen) v(x2p) v(x2n) v(vcm) v(openap) v(openan) v(opengp) v(opengn)
 + v(openx2p) v(openx2n) v(opencmo) v(opencmi) i(vbreakp) i(vbreakn) i(vbreakcm)
 
 * Run az and three fine cycles (period as in .param period)
@@ -134,7 +144,9 @@ let cmavg = -1e9
 meas tran cmavg avg outcm from=$&tfrom to=$&tstop
 let x2start = -1e9
 meas tran x2start find x2diff at=$&starttime
-if supplyavg < -1e8 | cmavg < -1e8 | x2start < -1e8
+let ibavg = -1e9
+meas tran ibavg avg i(vib) from=$&tfrom to=$&tstop
+if supplyavg < -1e8 | cmavg < -1e8 | x2start < -1e8 | ibavg < -1e8
   echo "bench error: a transient measurement failed"
   set failed = 1
 end
@@ -144,6 +156,22 @@ let value = cmavg*1e3
 set cm_error_mv = "$&value"
 let value = x2start*1e3
 set x2_start_mv = "$&value"
+let value = ibavg*1e6
+set ib_ua = "$&value"
+if ibavg < 0.2u
+  echo "bench error: the running copy's bias gives less than 0.2 uA"
+  set failed = 1
+end
+
+* Check the open copy's bias
+op
+let ibopen = i(vibopen)
+let value = ibopen*1e6
+set ib_open_ua = "$&value"
+if ibopen < 0.2u
+  echo "bench error: the open copy's bias gives less than 0.2 uA"
+  set failed = 1
+end
 
 * Inject voltage into the differential loop, read the open-loop gain
 alter @vbreakp[acmag] = 0.5
@@ -233,5 +261,7 @@ echo "loop_ugf_khz = $loop_ugf_khz"
 echo "cmfb_ugf_khz = $cmfb_ugf_khz"
 echo "cm_error_mv = $cm_error_mv"
 echo "x2_start_mv = $x2_start_mv"
+echo "ib_ua = $ib_ua"
+echo "ib_open_ua = $ib_open_ua"
 .endc
 .end

@@ -101,25 +101,4 @@ XTN vcm tn t tb vdd vss dac_tg
 XXP tp sp x xb vdd vss dac_tg wn=0.84 wp=1.68
 XXN tn sn x xb vdd vss dac_tg wn=0.84 wp=1.68
 
-* wire estimates: top plates across the array, bottom plates, reference and input buses
-CWTP tp vss 60f
-CWTN tn vss 60f
-CWBP0 bp0 vss 8f
-CWBP1 bp1 vss 12f
-CWBP2 bp2 vss 20f
-CWBP3 bp3 vss 35f
-CWBP4 bp4 vss 65f
-CWBP5 bp5 vss 125f
-CWBP6 bp6 vss 8f
-CWBN0 bn0 vss 8f
-CWBN1 bn1 vss 12f
-CWBN2 bn2 vss 20f
-CWBN3 bn3 vss 35f
-CWBN4 bn4 vss 65f
-CWBN5 bn5 vss 125f
-CWBN6 bn6 vss 8f
-CWRP vrefp vss 150f
-CWRN vrefn vss 150f
-CWIP vinp vss 100f
-CWIN vinn vss 100f
 .ends dac

@@ -71,6 +71,8 @@ not runs of this project.
      - An offset-storage capacitor (4.1 pF) in series with each OTA1 input, charged during
        auto-zero in cycle 0 and held through cycle 97.
      - The row dc_code_error_mismatch of the project's configuration, one DC conversion on
-       transistors under two fixed-seed mismatch samples, held to the 32 LSB limit. While
-       designing, 20 mismatch samples of the ota1 bench gave a residual (residual_uv) within
-       +-14 uV against raw offsets of up to +-5.5 mV. That run is not part of CI.
+       transistors under two fixed-seed mismatch samples, held to the 32 LSB limit. The row
+       autozero_residual holds the ota1 bench's summing-node residual after auto-zero to one
+       15-bit LSB (73 uV) under ten fixed-seed mismatch samples at tt, with the storage
+       capacitors started 5 mV off their zeroed charge, so a broken auto-zero fails it in a
+       short bench.

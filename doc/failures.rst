@@ -142,3 +142,59 @@ reltol = 3e-3 flipped the decision latch
    with both of its set inputs low, so the DAC used a decision that the controller had not
    taken, and one conversion missed by 126 LSB. At the default reltol of 1e-3 the same
    cycles hold their decision, so whole-converter runs stay at the default.
+
+Drawn DAC
+---------
+
+Bottom-plate tabs too close in a shared channel
+   The first layout put the met3 tabs of the two unit columns beside a channel at the same
+   height, and DRC found 18 m3.2 errors in KLayout and 144 met3.2 errors in Magic. The two
+   columns now drop to their tracks 1 um above and below the unit centre.
+
+Unequal top-plate coupling between groups
+   In the first extraction each unit's top plate coupled 4.81 to 5.15 fF to bottom-plate
+   wiring, depending on its group, because the met4 straps stopped at the first array row
+   and the top-plate bus ran beside the last one. The straps now cross both dummy rows and
+   the bus lies above the dummy ring, which brings the spread to 5.09 to 5.16 fF.
+
+Level bench read up to 27,000 LSB
+   Two of the dac bench's level lines began with a voltage in their first time slot, so
+   their piecewise-linear sources were not increasing in time. Each line now starts at time
+   zero.
+
+Level bench at the default reltol
+   At reltol = 1e-3 the levels moved by several LSB (14.8 LSB at tt). The dac bench runs at
+   reltol = 1e-5, and 1e-6 gave the same levels within 0.1 LSB.
+
+Top plates not back at vcm between levels
+   With 0.8 us and then 10 us of sampling the top plates were 0.1 to 0.4 mV off vcm at
+   release, which gave 7.5 LSB at slow_cold. The minimum-size vcm switch has a time constant
+   of about 0.2 us at tt and 2 us at slow_cold. The bench now samples for 30 us, less than
+   the converter's 39 us half period, and 20 us against 10 us at tt agreed within 0.03 LSB.
+
+Comparator latch halfway after the operating point
+   In the dac bench the comparator's output latch sat between its states after the
+   operating point and drew 18 uA. The bench strobes the comparator once in its first slot,
+   which only settles.
+
+Benches
+-------
+
+Auto-zero residual blind to a broken auto-zero
+   The ota1 bench took its operating point with the auto-zero switches closed, and even with
+   them tied open the off-state leakage let the operating point zero the storage capacitors.
+   The residual then failed only one sample of ten with a broken auto-zero (ota1 bench, tt,
+   10 samples, scratch copy with the switches tied open). The bench now starts each storage
+   node 5 mV off, so the auto-zero phase itself must remove it. The same scratch copy then
+   failed six samples of ten, up to 431 uV, and the nominal run read -120 uV, against 6.3 uV
+   at most with the auto-zero working (ota1 bench, tt, 10 samples).
+
+Bias check read a vector that was gone
+   The first bias-fed ota1 bench checked its bias current after an op, which switches
+   ngspice's current plot, so every corner failed with "vector ibavg is not available". The
+   transient figures are now checked before the op.
+
+A planted fault crashed the bench
+   Moving OTA1's nfet output cascode gates to vbn made the ota1 bench exit with an error at
+   every corner, and a crash is no catch. The planted fault moves the pfet cascode gates to
+   ib instead, which lowers the gain to 62 dB at every corner.
