@@ -1,6 +1,11 @@
 * narzoom single-conversion run
 * The conversion runs from 14.5 to 112.5 periods after twelve cycles of reset, and its
 * valid from 112.5 to 113.5.
+
+* Solve with KLU, which saves a tenth to a fifth of the CPU time at the same timepoints.
+* Keep reltol, chgtol and abstol at their defaults, because loosening any of them moved codes.
+.options klu
+
 .control
 set num_threads=1
 save vdd vinp_src vinn_src valid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 i(vsupply) i(vrefp_src) i(vrefn_src)

@@ -28,6 +28,9 @@ Vreset rst_src 0 pwl(0 0 {1.25*period} 0 {1.25*period + 5n} {vdd}
 + {50.75*period} {vdd} {50.75*period + 5n} 0 {51.25*period} 0 {51.25*period + 5n} {vdd})
 Vmode test_mode_src 0 {vdd}
 
+* Solve with KLU, as in a whole conversion
+.options klu
+
 .control
 set num_threads=1
 save vdd vinp_src vinn_src samp test_out

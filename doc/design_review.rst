@@ -7,7 +7,9 @@ of the longest run. Each finding below was shown by a failing case, and the plan
 before the circuits were drawn up. The table keeps the case, its severity, the fix and what
 covers it now. Where a part is not built yet, its case stands on the pending list that CI
 prints. The figures in the failing cases are the review's own calculations on the plan,
-not runs of this project.
+not runs of this project. R7 to R9 and the claim at the end come from a second review, of
+the first transistor-level converter and of the plan's model and noise budget, and R7's
+figures are from that converter's first CI run.
 
 .. list-table::
    :header-rows: 1
@@ -76,3 +78,52 @@ not runs of this project.
        15-bit LSB (73 uV) under ten fixed-seed mismatch samples at tt, with the storage
        capacitors started 5 mV off their zeroed charge, so a broken auto-zero fails it in a
        short bench.
+   * - R7
+     - The first CI run made 14 transistor conversions in 295 CPU minutes on 8 cores, so each
+       ran about 37 minutes of wall time against a 45-minute time-out. The extracted DAC, the
+       sine bench, the DAC configuration and the flow add to that, and a time-out fails the
+       row. A planted circuit fault judged on a conversion row reruns it at every corner.
+     - serious
+     - Each conversion bench's time-out comes from its wall time in a full CI run, with half
+       again as margin. Every planted circuit fault is aimed at a block bench or the model.
+       The cost per conversion is cut by solver levers, each kept only where every code
+       holds within one LSB.
+     - The timepoints and CPU seconds that every conversion bench prints, the planted fault
+       on ota1_gain, and the levers, wall times and CI time recorded in the failure notes.
+   * - R8
+     - The offset-storage capacitors hold 79 uV rms of noise at the end of auto-zero (88 uV
+       at fast_hot), redrawn every conversion and reaching the code one to one. Alone it
+       limits SNDR to 77.2 dB at typical, and with it the worst DAC mismatch draw gives
+       73.8 dB, not 76.4 dB. A model that draws this noise differs from the noiseless
+       transistor runs by about 1.1 LSB rms.
+     - moderate
+     - The noise budget carries the term. The model runs the agreement inputs with its noise
+       off and prints the noisy figure beside them.
+     - The model's parameter file, which will hold the .noise figure of the frozen error at
+       each corner, and the model_agreement row. Both come with the model and are pending.
+   * - R9
+     - The summing node holds Cint1 and its parasitic through phi1 and the DAC joins it in
+       phi2, so charge balance gives a leak of Cdac/(A1 Cint1) = 1.5/A1, not the gain
+       error's (Cdac + Cint1 + Cpar)/(A1 Cint1) of about 2.55/A1. A model with the larger
+       term reads 1.7 times too much leak.
+     - moderate
+     - The leak terms are Cdac/(A1 Cint1) and C2s/(A2 Cint2). The gain errors keep their
+       form.
+     - The model's own test of a finite-gain integrator against its closed form, and the
+       model_agreement row. Both come with the model and are pending.
+
+One claim was not accepted. It put the DAC unit mismatch at 0.28 %, six times the plan's
+figure, from the kit's older per-device capacitor model (2.8 % over the square root of the
+area in um2). The combined models that signoff loads give 0.47 % over the same root
+(sw_mm_cmim, from the kit's charge-based measurements), which is 0.047 % for the 10 x 10 um
+unit, and the specification asks for the mismatch of the kit's models. The datasheet will
+name the model that the mismatch comes from. Under the older model the SNDR row would fail,
+and element shuffling in the coarse DAC would be the answer.
+
+The review also found one point sound without a failing case. Seven met2 tracks a channel
+suffice, because no channel borders more than five groups, and the drawn DAC gives every
+channel a slot for each of its seven groups. By the review's estimate, 8 LSB of level error
+needs about 3 fF of extra coupling on one group, several times what a channel's met2 under
+met4 can add. The dac bench reads at most 2.5 LSB on the extracted DAC (see the README), so
+the planted layout fault is one that LVS catches, a unit of the 32-unit group wired to the
+16-unit group's track.

@@ -113,6 +113,50 @@ Non-overlap gap too short at the fast corner
    resistor into a 0.2 pF MIM capacitor in each delay stage, 18 to 20 ns between the phases
    in a scratch transient of the phase generator and drivers at typical.
 
+Supply current
+--------------
+
+Logic leakage at fast_hot
+   The convert bench read 10.48 uA at fast_hot against 5.89 uA at typical. A scratch copy of
+   the edge deck on commit f1245d4, cut to 46 cycles with a 0 V ammeter in each block's
+   supply, split the current as below. The fine pass is averaged over cycles 24 to 39, and
+   the static part is the mean of two windows with the clock held low and high.
+
+   ============  ===========  ===========  ================
+   block         tt (uA)      fast_hot     fast_hot static
+   ============  ===========  ===========  ================
+   bias          0.750        0.886        0.886
+   integrator1   3.466        4.120        4.120
+   integrator2   1.616        1.920        1.920
+   comparator    0.002        0.045        0.042
+   drivers       0.023        2.294        2.281
+   phases        0.038        1.266        1.205
+   sum           5.895        10.532       10.453
+   ============  ===========  ===========  ================
+
+   The drivers and the phase generator drew 3.5 uA at fast_hot with the clock stopped. A
+   standard pfet at l = 0.15 with its gate at vdd leaks 56 nA at ff and 100 C, against
+   0.24 nA at typical, so every gate leaked through its off pfet. The logic pfets of both
+   blocks are now high-threshold devices of the same size, which leak 0.17 nA there. The
+   scratch deck then read 7.04 uA at fast_hot (drivers 0.022 uA, phases 0.046 uA), and the
+   non-overlap gaps moved by 2.4 ns at most, to 12.4 ns at fast_hot. The rest of the rise
+   over typical is the bias current, 18 % up at fast_hot, and the OTAs that scale with it.
+   The DAC switches leak into vrefp and vrefn, not vdd. The slower pfets moved the second
+   convert input at tt from 16666 to 16669 against an ideal 16667, in runs of one mode with
+   and without the change, and left the edge code at 20746 at every corner. In the sign-off
+   run the convert bench read 7.04 uA at fast_hot.
+
+Supply current of 8.0 uA under mismatch
+   The two mismatch samples of the sign-off run drew 8.00 and 8.02 uA against 5.87 uA
+   matched. A scratch copy of the first sample's deck with an ammeter in each block, run
+   with signoff's .spiceinit on commit f1245d4, put the excess in the bias cell and the
+   OTAs: ib1 was 0.70 uA and ib2 0.65 uA against 0.50 uA, the bias cell drew 0.93 uA, OTA1
+   4.96 uA and OTA2 2.12 uA, 8.07 uA in all. The logic, the comparator and the DAC drew what
+   they draw matched. The ten mismatch samples of the ota1 bench spread ib from 0.47 to
+   0.70 uA, so this draw lies at the top of that spread. It is not wasted current, and it
+   stays far inside the 25 uA limit, but the bias cell's spread under mismatch (about 18 %
+   sigma) is the largest term in the supply current's spread.
+
 Simulation time
 ---------------
 
@@ -133,8 +177,16 @@ CI over its 30-minute aim
    The first CI run on a clean clone took 38 min 41 s on 8 cores and 295 CPU minutes. It
    makes fourteen transistor conversions at 23 to 28 CPU minutes each under full load: the
    convert bench at all three corners (its model-agreement row holds at every corner), the
-   edge bench at three corners and two mismatch samples. No fix is in yet. The conversion's
-   cost per timepoint is the lever, because the DC and edge rows need the conversions.
+   edge bench at three corners and two mismatch samples. A later run with four more
+   conversions sharing the machine timed out the typical conversions at 45 minutes, and a
+   baseline run of commit f1245d4 here, with two other jobs of simulations beside it, lost
+   every conversion to the same time-out. The conversion's cost per timepoint is the lever,
+   because the DC and edge rows need the conversions, and the time-outs now come from a
+   measured run. In the sign-off run behind the README's figures, with nothing else on the
+   machine, the narzoom configuration took 42 minutes on 8 cores. The edge conversions took
+   30.3 minutes of wall time, the convert bench 29.4, the mismatch samples 26.3 and the sar
+   bench 12.2, and each bench's time-out is now half again its figure (46, 45, 40 and 19
+   minutes).
 
 reltol = 3e-3 flipped the decision latch
    reltol = 3e-3 halved the timepoints (25,387 for the edge conversion, 371 s), but in one
@@ -142,6 +194,62 @@ reltol = 3e-3 flipped the decision latch
    with both of its set inputs low, so the DAC used a decision that the controller had not
    taken, and one conversion missed by 126 LSB. At the default reltol of 1e-3 the same
    cycles hold their decision, so whole-converter runs stay at the default.
+
+Solver levers on the extracted DAC
+   On commit f1245d4, with the DAC extracted, a conversion at the default options took 48,700
+   to 53,300 timepoints (edge bench 51,740 at tt). Scratch runs of the edge deck at tt and
+   fast_hot, 30 cycles long (12 of reset and 18 of the conversion), located the time. About
+   85 % of the 150 to 166 accepted timepoints of a half cycle fall in the 100 ns after the
+   clock edge, where clk, ph1e, ph1, the strobe and ph2 switch within 40 ns, and 27 % of all
+   timepoints are rejected by the truncation test, never by the iteration limit. ngspice
+   tightens trtol from 7 to 1 for the XSPICE bridges and d_cosim. The bridges' own
+   breakpoints cause 191 of 5,665 timepoints. Each lever was tried alone against the default
+   run of the same batch, on the held charge of the SAR steps (one LSB is 73 uV), the end
+   values of x1 and x2 and the decisions.
+
+   ======================  ==================  ================  =====================================
+   lever                   timepoints tt / fh  CPU tt / fh       effect, verdict
+   ======================  ==================  ================  =====================================
+   default                 12,277 / 12,668     460 / 449 s       reference
+   klu                     12,354 / 12,605     369 / 318 s       7 uV on the held charge, same
+                                                                 decisions; kept
+   reltol = 2e-3           8,030 / 7,741       304 / 332 s       up to 28 uV, same decisions in the
+                                                                 matched runs; rejected, see below
+   bypass = 1              11,851 / not run    446 s / not run   8 uV alone; with klu, x1 moved up
+                                                                 to 318 uV in the fine pass; rejected
+   vntol = 1e-5            not run / 12,569    not run / 471 s   no gain; rejected
+   chgtol = 1e-13          6,489 / 6,633       265 / 282 s       45 uV, a SAR decision flipped at
+                                                                 fast_hot; rejected
+   vntol and chgtol        6,554 / 6,630       281 / 333 s       up to 52 uV, fine decisions
+                                                                 differ; rejected
+   xtrtol = 7              3,879 / 4,042       157 / 156 s       sample 1.9 mV off (26 LSB), SAR
+                                                                 flip; rejected
+   xtrtol = 2              not run / 7,684     not run / 355 s   SAR flip; rejected
+   itl4 = 25               12,277 / not run    463 s / not run   identical run, no effect
+   bridge edges 10 ns      not run / 12,810    not run / 580 s   no gain; rejected
+   ======================  ==================  ================  =====================================
+
+   KLU with reltol = 2e-3 kept every matched code of the edge and convert benches within one
+   LSB in whole conversions (31,800 to 34,400 timepoints), but a 30-cycle scratch run of the
+   second mismatch sample put x1 231 mV away from the default run and changed the fine
+   decisions, where KLU alone held them. The whole conversion of that sample read 11693,
+   135 LSB from its ideal code of 11828, while every run of it at the default reltol landed
+   within 1 LSB. On the final circuit, the two mismatch samples ran with and without KLU in
+   one batch and gave the same codes (11826 and 11829) and the same supply current to
+   0.1 nA, with 1,091 and 1,142 CPU seconds against 1,214 and 1,278. The three convert
+   inputs at tt without KLU read 4764, 16669 and 29183, as the sign-off run with KLU did.
+   KLU is kept, in the conversion decks only. It saves a tenth to a fifth of the CPU at the
+   same timepoints, so the aim of half the cost is not met. Nearly all the time now goes on
+   the 100 ns after each clock edge, and device loading is 78 % of it.
+
+Bench decks run outside signoff drew other mismatch
+   Conversion decks copied out of signoff's run folders and run with plain ngspice, for a
+   baseline and for the KLU check, read the first sample's supply current as 6.50 uA where
+   signoff's own run of the same deck read 8.00 uA. signoff starts ngspice with its own
+   .spiceinit (ngbehavior=hsa among others), and without it the kit's mismatch parameters
+   draw other values from the same seed. The matched runs agree in both modes. Every
+   mismatch comparison above was made between runs of one mode, and a copy that must match
+   signoff needs its .spiceinit beside the deck.
 
 Drawn DAC
 ---------

@@ -13,26 +13,30 @@ narzoom is a 15-bit zoom incremental ADC macro in SKY130 for the on-die telemetr
 
 ## Results
 
-These figures come from the sign-off run that `.ci/run` made on a clean clone of commit 8c96c0b on 2026-12-20 (`signoff run signoff/narzoom.toml`, verdict SIGNOFF OPEN). Every figure comes from the schematic with estimated wire loads, on transistors with the controller in d_cosim where the whole converter runs. No block is drawn yet, and no figure comes from the model, which is not built yet.
+These figures come from `signoff run signoff/narzoom.toml` and `signoff run signoff/narzoom_dac.toml` on 2026-12-21, run on a clone of commit f1245d4 with this commit's circuit and bench changes applied (high-threshold logic pfets in the drivers and the phase generator, KLU in the conversion decks). The verdicts were SIGNOFF OPEN for narzoom, whose open items are all on the pending list, and SIGNOFF PASS for narzoom_dac. The rows marked "extracted" in the DAC column ran on the drawn and extracted DAC, and these include every whole-converter row. The other blocks are schematics without wire loads, and no figure comes from the model, which is not built yet.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| DC code error, three inputs inside ±1.1 V | at most 32 LSB | 1 LSB | tt |
-| code error beside a coarse transition | at most 64 LSB | 1 LSB | tt, slow_cold, fast_hot |
-| SAR code error in test mode | at most 1 coarse LSB | 0 | tt, slow_cold, fast_hot |
-| supply current | at most 25 uA | 5.89 uA | tt |
-| OTA1 DC gain | at least 72 dB | 86.05 dB | fast_hot |
-| OTA2 DC gain | at least 72 dB | 84.90 dB | slow_cold |
-| CMFB 1 phase margin | at least 50 deg | 90.4 deg | fast_hot |
-| CMFB 2 phase margin | at least 50 deg | 87.8 deg | fast_hot |
-| integrator 1 loop phase margin | at least 60 deg | 91.1 deg | fast_hot |
-| integrator 2 loop phase margin | at least 60 deg | 88.9 deg | fast_hot |
-| bias start-up | at most 100 us | 1.74 us | slow_cold |
-| comparator offset sigma, 30 samples | at most 8 mV | 2.48 mV | tt |
-| DC code error under mismatch, two samples | at most 32 LSB | 2 LSB | tt |
-| model SNDR, model agreement, controller bench, reset test, flow | | not measured | pending |
+| row | limit | worst | where | DAC |
+|---|---|---|---|---|
+| DC code error, three inputs inside ±1.1 V | at most 32 LSB | 2 LSB | tt | extracted |
+| code error beside a coarse transition | at most 64 LSB | 0 | tt, slow_cold, fast_hot | extracted |
+| SAR code error in test mode | at most 1 coarse LSB | 0 | tt, slow_cold, fast_hot | extracted |
+| supply current | at most 25 uA | 5.87 uA | tt | extracted |
+| DC code error under mismatch, two samples | at most 32 LSB | 1 LSB | tt | extracted |
+| DAC level error, 65 levels | at most 8 LSB | 2.50 LSB | fast_hot | extracted |
+| OTA1 DC gain | at least 72 dB | 86.00 dB | slow_cold | |
+| OTA2 DC gain | at least 72 dB | 84.74 dB | slow_cold | |
+| CMFB 1 phase margin | at least 50 deg | 90.6 deg | fast_hot | |
+| CMFB 2 phase margin | at least 50 deg | 87.9 deg | fast_hot | |
+| integrator 1 loop phase margin | at least 60 deg | 91.4 deg | fast_hot | |
+| integrator 2 loop phase margin | at least 60 deg | 89.0 deg | fast_hot | |
+| bias start-up | at most 100 us | 1.74 us | slow_cold | |
+| comparator offset sigma, 30 samples | at most 8 mV | 2.48 mV | tt | |
+| auto-zero residual, ten samples | at most 73 uV | 6.31 uV | tt | |
+| model SNDR, model agreement, controller bench, reset test, flow | | not measured | pending | |
 
-The convert bench also ran its three inputs at slow_cold and fast_hot in the same run, where no row judges them yet: every code landed within 1 LSB of ideal. The reference current was 0.065 uA from each reference at typical. The run took 38 min 41 s on 8 cores, over the 30-minute aim, because a transistor conversion takes 23 to 28 CPU minutes on a fully loaded machine and the run makes fourteen of them.
+The convert bench also ran its three inputs at slow_cold and fast_hot, where no row judges them: the codes were 4764, 16666 and 29183 at slow_cold and 4764, 16665 and 29182 at fast_hot, against ideal codes of 4764, 16667 and 29183. The supply current was 5.64 uA at slow_cold and 7.04 uA at fast_hot, and each reference delivered 0.061 to 0.077 uA. The drawn DAC measures 296.6 x 163.0 um (48,340 um2), and extraction adds 2,637 fF of wiring capacitance. Its level error was 1.86 LSB at tt and 0.93 LSB at slow_cold, and the worst level was always the top one. A transistor conversion took 51,800 to 58,700 timepoints and 25 to 30 CPU minutes under the run's full load. The narzoom run took 42 minutes on 8 cores, and each conversion ran 25 to 30 minutes of wall time.
+
+Crossings of the supply, temperature and passive ranges outside the sign-off corners are in doc/crossings.rst.
 
 ## Ports
 
@@ -54,9 +58,11 @@ A conversion takes 98 cycles: the sample and auto-zero in cycle 0, the SAR searc
 
 The project needs `signoff`, the sign-off command installed on this machine, and the tools that it drives (ngspice with XSPICE, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`). Only a run whose last line reads `SIGNOFF PASS` is signed off. Items not met yet are listed in `signoff/pending`, which every run prints.
 
-To build the controller and run one conversion at the typical corner, which prints the code (`code_1`) beside the ideal one:
+To build the controller and the DAC layout and run one conversion at the typical corner, which prints the code (`code_1`) beside the ideal one:
 
     make && signoff sim signoff/narzoom.toml edge --corner tt
+
+`make` writes the DAC's GDS to build/gds/dac.gds with gdstk, which `requirements.txt` pins. The DAC alone, with DRC, LVS, extraction and its level bench, signs off with `signoff run signoff/narzoom_dac.toml`. `make picture` redraws doc/dac_layout.png from the GDS with KLayout's Python module, and `make crossings` runs the block benches at the crossings.
 
 To run the tests, the sign-off of every configuration in `signoff/` and print the open items:
 
@@ -71,7 +77,9 @@ To run the tests, the sign-off of every configuration in `signoff/` and print th
 | cells | one analog block a file: dac, drivers, phases, integrator1, integrator2, comparator, bias, and the top narzoom |
 | rtl | the controller, its d_cosim wrapper and the loop constants |
 | benches | ngspice benches under the names that the limits use, and their measurement scripts |
-| signoff | the configuration, the locked limits and the pending list |
-| tests | pytest tests of the measurement code and the controller |
+| layout | the gdstk script that draws the DAC, and the script that renders its picture |
+| signoff | the two configurations (the whole converter, and the drawn DAC alone), their locked limits and the pending list |
+| crossings | the configuration that runs the block benches at the crossings of the specification's ranges |
+| tests | pytest tests of the measurement code and the controller, test cases and planted faults |
 | tools | the gm/ID table generator and the loop-constant generator |
-| doc | the design review and the design failures |
+| doc | the design review, the design failures, the crossing results and the DAC layout picture |
