@@ -186,7 +186,8 @@ CI over its 30-minute aim
    machine, the narzoom configuration took 42 minutes on 8 cores. The edge conversions took
    30.3 minutes of wall time, the convert bench 29.4, the mismatch samples 26.3 and the sar
    bench 12.2, and each bench's time-out is now half again its figure (46, 45, 40 and 19
-   minutes).
+   minutes). The CI run of commit 60af9f2 on a clean clone then took 37 min 19 s in all, its
+   conversion benches 22.4 to 28.3 minutes of wall time.
 
 reltol = 3e-3 flipped the decision latch
    reltol = 3e-3 halved the timepoints (25,387 for the edge conversion, 371 s), but in one
