@@ -5,9 +5,9 @@ NGSPICE_SCRIPTS ?= /usr/local/share/ngspice/scripts
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid cosim gds picture loop test signoff check clean
+.PHONY: all gmid cosim model gds picture flow controller-picture loop test signoff check clean
 
-all: gmid cosim gds
+all: gmid cosim model gds
 
 # sizing tables
 gmid: build/gmid/nfet_01v8.csv
@@ -29,6 +29,16 @@ build/cosim/narzoom_cosim.so: rtl/narzoom_cosim.v rtl/narzoom_ctrl.sv rtl/narzoo
 	cd build/cosim && ngspice vlnggen -- -I../../rtl --top-module narzoom_cosim ../../rtl/narzoom_cosim.v ../../rtl/narzoom_ctrl.sv
 	test -f $@
 
+# real-number model with the controller, under Verilator
+model: build/model/narzoom_run
+
+build/model/narzoom_run: model/narzoom_run.sv model/narzoom_model.sv rtl/narzoom_ctrl.sv rtl/narzoom_loop.svh
+	rm -rf build/model
+	mkdir -p build/model
+	verilator --binary --timing --timescale 1ns/1ps --build-jobs 1 -Wno-fatal -Irtl --top-module narzoom_run \
+		--Mdir build/model/obj model/narzoom_run.sv model/narzoom_model.sv rtl/narzoom_ctrl.sv > /dev/null
+	cp build/model/obj/Vnarzoom_run $@
+
 # drawn DAC
 gds: build/gds/dac.gds
 
@@ -38,6 +48,24 @@ build/gds/dac.gds: layout/dac.py
 # DAC layout picture for the docs, committed with its generator
 picture: build/gds/dac.gds
 	$(or $(PYTHON_EXE),python3) layout/picture.py build/gds/dac.gds doc/dac_layout.png
+
+# controller through the stock OpenROAD flow
+flow: build/flow/results/sky130hd/narzoom_ctrl/base/6_final.gds
+
+build/flow/results/sky130hd/narzoom_ctrl/base/6_final.gds: flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/padding.tcl rtl/narzoom_ctrl.sv rtl/narzoom_loop.svh
+	flow/run.sh build/flow
+
+# controller layout picture for the datasheet, committed with its generator
+controller-picture: build/flow/results/sky130hd/narzoom_ctrl/base/6_final.gds
+	$(or $(PYTHON_EXE),python3) layout/controller_picture.py $< doc/controller_layout.png
+
+# datasheet plots from a sign-off run, committed with their generator
+# PLOT_RUN is the run's output folder and PLOT_LABEL names the run in the titles.
+PLOT_RUN ?= build/signoff/narzoom
+PLOT_LABEL ?= signoff run
+.PHONY: plots
+plots: model
+	$(PYTHON) doc/plots.py $(PLOT_RUN) "$(PLOT_LABEL)"
 
 # loop constants, committed with their generator
 loop:
@@ -52,6 +80,18 @@ signoff: all
 check: test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# one conversion on the model with ideal parameters, such as make convert VIN=0.25
+VIN ?= 0.0
+.PHONY: convert
+convert: model
+	@$(PYTHON) benches/quick_convert.py $(VIN) $(if $(PARAMS),--params $(PARAMS))
+
+# long model records and the transistor conversion at +1.19 V, outside CI
+# RECORDS_FLAGS passes more options to signoff sim, such as --corner tt or --out.
+.PHONY: records
+records: cosim model gds
+	signoff sim records/narzoom_records.toml records over_range $(RECORDS_FLAGS)
 
 # block benches at the crossings of the supply, temperature and passive ranges, outside CI
 # CROSSINGS_FLAGS passes more options to signoff sim, such as -j 2 or --out.

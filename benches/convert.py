@@ -6,11 +6,14 @@ import subprocess
 import sys
 
 import measure
+import model_params
+import model_run
 import post_convert
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 INPUTS = [-0.8511, 0.0207, 0.9374]
 CURRENTS = ["supply_ua", "refp_ua", "refn_ua"]
+OVER_RANGE = [-1.3, -1.25, -1.2, -1.19, 1.19, 1.2, 1.25, 1.3]
 
 DECK = """* narzoom conversion of one DC input
 .include {header}
@@ -61,14 +64,41 @@ def read_currents(log):
     return values
 
 
+def over_range_faults(inputs, codes):
+    """Steps down, wrapped codes and missed rails of a run from the bottom of the range to the top."""
+    faults = []
+    for (low_input, low_code), (high_input, high_code) in zip(zip(inputs, codes), zip(inputs[1:], codes[1:])):
+        if high_code < low_code:
+            faults.append(f"code falls from {low_code} at {low_input} V to {high_code} at {high_input} V")
+    for vin, code in zip(inputs, codes):
+        if (vin < 0) != (code < measure.CODES // 2):
+            faults.append(f"code {code} at {vin} V has wrapped")
+        if abs(vin) >= 1.25 and code != (0 if vin < 0 else measure.CODES - 1):
+            faults.append(f"code {code} at {vin} V is not on the rail")
+    return faults
+
+
+def model_codes(folder):
+    """Block simulations at the corner, then the model at the bench's inputs and beyond the range."""
+    parameters, figures = model_params.derive(folder / "blocks")
+    path = folder / "model.params"
+    model_params.write(path, parameters, int(os.environ.get("SIGNOFF_SEED", "1") or 1))
+    quiet = model_run.dc(folder, "dc_quiet", path, INPUTS, noise=False)
+    noisy = model_run.dc(folder, "dc_noisy", path, INPUTS, noise=True)
+    over = model_run.dc(folder, "over_range", path, OVER_RANGE, noise=False)
+    return figures, [row[1] for row in quiet], [row[1] for row in noisy], [row[1] for row in over]
+
+
 def main():
     base = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     folders = [base / f"input{number}" for number in range(1, len(INPUTS) + 1)]
 
-    # run every input at once, one thread each
-    print(f"converting {len(INPUTS)} inputs in parallel", flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(INPUTS)) as pool:
+    # run every input at once, one thread each, and the model's block simulations beside them
+    print(f"converting {len(INPUTS)} inputs in parallel, with the model's block simulations", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(INPUTS) + 1) as pool:
+        model = pool.submit(model_codes, base / "model")
         logs = list(pool.map(simulate, folders, INPUTS))
+        figures, quiet, noisy, over = model.result()
 
     # read codes, currents and run time
     results, currents = [], []
@@ -86,9 +116,27 @@ def main():
         print(f"{name} = {sum(c[name] for c in currents) / len(currents):.4f}")
     print(f"dc_error_lsb = {measure.worst_result_error(results)}")
 
+    # model against transistors, noise off as in the transistor runs
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    codes = [code for _, code, _ in results]
+    for number, (quiet_code, noisy_code) in enumerate(zip(quiet, noisy), start=1):
+        print(f"model_code_{number} = {quiet_code}")
+        print(f"model_noisy_code_{number} = {noisy_code}")
+    print(f"model_delta_lsb = {measure.worst_error(quiet, codes)}")
+    print(f"model_delta_noisy_lsb = {measure.worst_error(noisy, codes)}")
+
+    # over-range inputs on the model
+    for vin, code in zip(OVER_RANGE, over):
+        print(f"over_range_code_{'minus' if vin < 0 else 'plus'}_{abs(vin):.2f}".replace(".", "v") + f" = {code}")
+    faults = over_range_faults(OVER_RANGE, over)
+    for fault in faults:
+        print(f"convert: over-range fault: {fault}")
+    print(f"over_range_faults = {len(faults)}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, model_params.ParameterError) as error:
         sys.exit(f"convert: {error}")

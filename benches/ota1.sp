@@ -296,11 +296,27 @@ foreach level 0.6 -0.6
   end
 end
 
+* Ask for 1.6 V of differential output either way and read the swing it reaches
+set swing_v = 1e9
+foreach drive 0.8 -0.8
+  alter @vbreakp[dc] = $drive
+  let negative = -$drive
+  alter @vbreakn[dc] = $&negative
+  op
+  let output = abs(v(openx1p)-v(openx1n))
+  if output < $swing_v
+    set swing_v = "$&output"
+  end
+end
+alter @vbreakp[dc] = 0
+alter @vbreakn[dc] = 0
+
 * Print the figures, or fail
 if $failed = 1
   quit 1
 end
 echo "gain_db = $gain_db"
+echo "swing_v = $swing_v"
 echo "gain_swing_db = $gain_swing_db"
 echo "cmfb_pm_deg = $cmfb_pm_deg"
 echo "loop_pm_deg = $loop_pm_deg"

@@ -249,11 +249,27 @@ let value = cmugf/1e3
 set cmfb_ugf_khz = "$&value"
 alter @ibreakcm[acmag] = 0
 
+* Ask for 1.6 V of differential output either way and read the swing it reaches
+set swing_v = 1e9
+foreach drive 0.8 -0.8
+  alter @vbreakp[dc] = $drive
+  let negative = -$drive
+  alter @vbreakn[dc] = $&negative
+  op
+  let output = abs(v(openx2p)-v(openx2n))
+  if output < $swing_v
+    set swing_v = "$&output"
+  end
+end
+alter @vbreakp[dc] = 0
+alter @vbreakn[dc] = 0
+
 * Print the figures, or fail
 if $failed = 1
   quit 1
 end
 echo "gain_db = $gain_db"
+echo "swing_v = $swing_v"
 echo "cmfb_pm_deg = $cmfb_pm_deg"
 echo "loop_pm_deg = $loop_pm_deg"
 echo "supply_ua = $supply_ua"

@@ -1,31 +1,30 @@
 """Controller testbench, loop constants and d_cosim build."""
 import importlib.util
 import pathlib
-import re
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import ctrl_log  # noqa: E402
+import logic  # noqa: E402
+import reset  # noqa: E402
+
 RTL = ROOT / "rtl"
-BENCH = ROOT / "tests" / "ctrl"
-SOURCES = [RTL / "narzoom_ctrl.sv", BENCH / "converter_model.sv", BENCH / "tb_narzoom_ctrl.sv"]
-TOP = "tb_narzoom_ctrl"
-CASES = [
-    "helpers", "reset_release", "vin_zero", "sar_codes",
-    "dc_accuracy", "over_range", "steady_valid", "sar_offset",
-]
+SOURCES = logic.SOURCES
+TOP = logic.TOP
+CASES = ctrl_log.CASES
 SIMULATORS = ["icarus", "verilator"]
+parse_log = ctrl_log.parse_log
 
 # Cases that fail now and stay in as listed misses, each also on the pending list
 KNOWN_MISSES = {
     "over_range": "reads 1 at exactly -1.2 V, where the ideal code is 0",
 }
-
-CASE_LINE = re.compile(r"CASE (\w+) (PASS|FAIL) \((\d+) checks, (\d+) failed\)")
-SUMMARY_LINE = re.compile(r"SUMMARY cases=(\d+) failed=(\d+) checks=(\d+) unknown_outputs=(\d+|na)")
 
 
 def load_loop_constants():
@@ -33,44 +32,6 @@ def load_loop_constants():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def parse_log(text, cases=CASES):
-    """Return {case: passed} and the summary, or raise ValueError for a partial or garbled log."""
-    results = {}
-    summary = None
-    for line in text.splitlines():
-        line = line.strip()
-        if line.startswith("CASE ") and not line.endswith(" START"):
-            match = CASE_LINE.fullmatch(line)
-            if not match:
-                raise ValueError(f"garbled case line: {line!r}")
-            name, verdict, checks, failed = match[1], match[2], int(match[3]), int(match[4])
-            if name in results:
-                raise ValueError(f"case {name} reported twice")
-            if checks == 0:
-                raise ValueError(f"case {name} made no checks")
-            if (verdict == "PASS") != (failed == 0):
-                raise ValueError(f"case {name} says {verdict} with {failed} failed checks")
-            results[name] = verdict == "PASS"
-        elif line.startswith("SUMMARY"):
-            match = SUMMARY_LINE.fullmatch(line)
-            if not match or summary is not None:
-                raise ValueError(f"garbled or repeated summary: {line!r}")
-            summary = {
-                "cases": int(match[1]),
-                "failed": int(match[2]),
-                "checks": int(match[3]),
-                "unknown_outputs": None if match[4] == "na" else int(match[4]),
-            }
-
-    if summary is None:
-        raise ValueError("no summary line, the simulation did not finish")
-    if sorted(results) != sorted(cases):
-        raise ValueError(f"cases reported {sorted(results)}, expected {sorted(cases)}")
-    if summary["cases"] != len(results) or summary["failed"] != sum(not ok for ok in results.values()):
-        raise ValueError("summary disagrees with the case lines")
-    return results, summary
 
 
 def run(command, cwd):
@@ -86,8 +47,7 @@ def simulate(simulator, workdir):
         run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", f"-I{RTL}", "-s", TOP,
              "-o", str(workdir / "bench.vvp"), *SOURCES], workdir)
         return run(["vvp", "-n", str(workdir / "bench.vvp")], workdir)
-    run(["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "--build-jobs", "1",
-         f"-I{RTL}", "--top-module", TOP, "--Mdir", str(workdir / "obj"), *SOURCES], workdir)
+    run(logic.verilator_command(workdir), workdir)
     return run([str(workdir / "obj" / f"V{TOP}")], workdir)
 
 
@@ -126,23 +86,27 @@ def test_no_unknown_outputs(bench):
 # Log parser
 GOOD_LOG = "\n".join(
     [f"CASE {name} START\nCASE {name} PASS (10 checks, 0 failed)" for name in CASES]
-    + ["SUMMARY cases=8 failed=0 checks=80 unknown_outputs=0"]
+    + [f"SUMMARY cases={len(CASES)} failed=0 checks={10 * len(CASES)} unknown_outputs=0"]
 )
 
 
 def test_parse_log_reads_a_clean_log():
     results, summary = parse_log(GOOD_LOG)
-    assert all(results.values()) and len(results) == 8
-    assert summary == {"cases": 8, "failed": 0, "checks": 80, "unknown_outputs": 0}
+    assert all(results.values()) and len(results) == len(CASES)
+    assert summary == {"cases": len(CASES), "failed": 0, "checks": 10 * len(CASES),
+                       "unknown_outputs": 0, "failures": 0,
+                       "case_failures": {name: 0 for name in CASES}}
 
 
 def test_parse_log_reports_a_failed_case():
     text = GOOD_LOG.replace("CASE over_range PASS (10 checks, 0 failed)",
-                            "CASE over_range FAIL (10 checks, 1 failed)")
+                            "CASE over_range FAIL (10 checks, 3 failed)")
     text = text.replace("failed=0 checks", "failed=1 checks")
-    results, _ = parse_log(text)
+    results, summary = parse_log(text)
     assert results["over_range"] is False
-    assert sum(results.values()) == 7
+    assert sum(results.values()) == len(CASES) - 1
+    assert summary["failures"] == 3
+    assert summary["case_failures"]["over_range"] == 3 and summary["case_failures"]["sar_codes"] == 0
 
 
 @pytest.mark.parametrize("text", [
@@ -156,11 +120,37 @@ def test_parse_log_reports_a_failed_case():
     GOOD_LOG.replace("failed=0 checks", "failed=1 checks"),
     GOOD_LOG + "\nCASE helpers PASS (10 checks, 0 failed)",
     GOOD_LOG.replace("unknown_outputs=0", "unknown_outputs=?"),
+    GOOD_LOG.replace("checks=100", "checks=99"),
+    "TIMEOUT after 40000 clock edges in case sar_offset\n" + GOOD_LOG,
 ], ids=["empty", "no_summary", "timeout", "missing_case", "pass_with_failures",
-        "no_checks", "garbled_case", "summary_mismatch", "repeated_case", "garbled_summary"])
+        "no_checks", "garbled_case", "summary_mismatch", "repeated_case", "garbled_summary",
+        "check_count_mismatch", "timeout_before_summary"])
 def test_parse_log_rejects_a_bad_log(text):
     with pytest.raises(ValueError):
         parse_log(text)
+
+
+# Reset test
+RESET_LINES = [
+    "samp   <= 1'b0;", "sar    <= 1'b0;", "fine   <= 1'b0;", "az     <= 1'b1;",
+    "lo     <= 7'd0;", "hi     <= 7'd0;", "dout   <= 15'd0;", "valid  <= 1'b0;",
+]
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    unknown_outputs, edges_checked = reset.run_reset(tmp_path)
+    assert unknown_outputs == 0
+    assert edges_checked > 1000
+
+
+@pytest.mark.parametrize("line", RESET_LINES, ids=[line.split()[0] for line in RESET_LINES])
+def test_reset_sees_a_missing_reset(tmp_path, line):
+    source = (RTL / "narzoom_ctrl.sv").read_text()
+    assert source.count(f"      {line}\n") == 1
+    controller = tmp_path / "narzoom_ctrl.sv"
+    controller.write_text(source.replace(f"      {line}\n", ""))
+    unknown_outputs, _ = reset.run_reset(tmp_path, controller)
+    assert unknown_outputs > 0
 
 
 # Loop constants

@@ -14,6 +14,7 @@ module tb_narzoom_ctrl;
   localparam int  RELEASE_EDGES = 3;
   localparam int  MAX_EDGES = 40000;
   localparam int  TOP_CODE = 32767;
+  localparam real COARSE_LSB = 0.0375;
 
   // Only Icarus can see unknown outputs, because Verilator is two-state.
 `ifdef VERILATOR
@@ -35,7 +36,12 @@ module tb_narzoom_ctrl;
     .lo, .hi, .dout, .valid, .test_out
   );
 
-  converter_model model (.clk, .sar, .fine, .az, .lo, .hi, .dec);
+  narzoom_model model (.clk, .sar, .fine, .az, .lo, .hi, .dec);
+
+  // Keep the model's noise off, even under a parameter file that sets noise. The checks expect
+  // codes within a few LSB of the ideal and SAR codes of exactly floor(x - 1/2), and a noisy
+  // decision beside a transition would fail them at random.
+  initial model.noise_on = 1'b0;
 
   always #(HALF_PERIOD) clk = ~clk;
 
@@ -85,7 +91,7 @@ module tb_narzoom_ctrl;
   endfunction
 
   function automatic real coarse_position(input real volts);
-    coarse_position = (volts + 1.2) / 0.0375;
+    coarse_position = (volts + 1.2) / COARSE_LSB;
   endfunction
 
   function automatic int ideal_sar(input real position);
@@ -109,6 +115,12 @@ module tb_narzoom_ctrl;
 
   function automatic logic [6:0] level_code(input int index);
     level_code = (index == 64) ? 7'h7f : 7'(index);
+  endfunction
+
+  // Read a level's value in units from the charge that the model's DAC draws at 0 V
+  function automatic real model_level(input logic [6:0] code);
+    model_level = 32.0 * (1.0 - model.level_charge(code, 0.0, 1'b0)
+                                / ((model.vrefp - model.vrefn) * model.dac_total_p));
   endfunction
 
   function automatic int expected_code(input int count, input logic [6:0] low_level);
@@ -255,7 +267,8 @@ module tb_narzoom_ctrl;
     check(ideal_sar(0.3) == 0 && ideal_sar(63.7) == 63, "SAR code at the ends");
     check(window_centre(31) == 32 && window_centre(0) == 2 && window_centre(63) == 62, "window centre");
     check(level_code(64) == 7'h7f && level_code(30) == 7'h1e, "level codes");
-    check(model.level_value(7'h7f) == 64.0 && model.level_value(7'h1e) == 30.0, "level values");
+    check(model_level(7'h7f) > 63.999 && model_level(7'h7f) < 64.001
+          && model_level(7'h1e) > 29.999 && model_level(7'h1e) < 30.001, "level values");
     if (FOUR_STATE)
       check((^4'b10x1) === 1'bx && (^4'b1z01) === 1'bx && (^4'b1001) !== 1'bx, "unknown detection");
     check(expected_code(4095, 7'd60) == TOP_CODE && expected_code(0, 7'd0) == 0, "code saturation");
@@ -444,16 +457,132 @@ module tb_narzoom_ctrl;
     real volts;
     begin_case("sar_offset");
     for (int sign = -1; sign <= 1; sign += 2) begin
-      model.sar_offset = sign * 0.45;
+      model.offset_sar = sign * 0.45 * COARSE_LSB;
       for (int i = 0; i < 12; i++) begin
         volts = -1.05 + i * 0.19;
         convert(volts, code, sar_code, low_level, high_level);
         check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
               $sformatf("code %0d at %.4f V with %.2f LSB SAR offset, ideal %0d",
-                        code, volts, model.sar_offset, ideal_code(volts)));
+                        code, volts, model.offset_sar / COARSE_LSB, ideal_code(volts)));
       end
     end
-    model.sar_offset = 0.0;
+    model.offset_sar = 0.0;
+    end_case();
+  endtask
+
+  // Count test_out high without test mode, a settling step after each change
+  int test_out_leaks = 0;
+
+  always @(test_mode, test_out) begin
+    #(0.001);
+    if (!test_mode && test_out !== 1'b0)
+      test_out_leaks++;
+  end
+
+  // Wait for the valid that ends a conversion and return its code
+  task automatic read_valid(output int code);
+    int edge_number;
+    for (edge_number = 1; edge_number <= CYCLES + 1 && valid !== 1'b1; edge_number++)
+      next_edge();
+    check(valid === 1'b1, "no valid within one conversion");
+    code = int'(dout);
+  endtask
+
+  // Assert rst_n in the middle of a conversion, then convert after release
+  task automatic case_reset_mid_conversion();
+    int code, sar_code;
+    logic [6:0] low_level, high_level;
+    real volts;
+    begin_case("reset_mid_conversion");
+
+    // Start a conversion of one input and cut it in the fine pass
+    while (!(az && samp && clk))
+      next_edge();
+    model.vin = -0.7321;
+    repeat (52) @(posedge clk);
+    #(0.29 * 2.0 * HALF_PERIOD);
+    rst_n = 1'b0;
+    #(SETTLE);
+    check({samp, sar, fine, az, valid, test_out} === 6'b000100 && lo === 7'd0 && hi === 7'd0
+          && dout === 15'd0, "outputs not at reset values just after rst_n fell in the fine pass");
+    repeat (4) @(posedge clk);
+
+    // Release off the edge and convert another input
+    #(0.27 * 2.0 * HALF_PERIOD);
+    rst_n = 1'b1;
+    volts = 0.3517;
+    convert(volts, code, sar_code, low_level, high_level);
+    check(sar_code == ideal_sar(coarse_position(volts)),
+          $sformatf("SAR code %0d at %.4f V after reset, expected %0d",
+                    sar_code, volts, ideal_sar(coarse_position(volts))));
+    check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
+          $sformatf("code %0d at %.4f V after reset, ideal %0d", code, volts, ideal_code(volts)));
+
+    // Cut the next one in the SAR pass and convert again
+    repeat (3) @(posedge clk);
+    #(0.55 * 2.0 * HALF_PERIOD);
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #(0.93 * 2.0 * HALF_PERIOD);
+    rst_n = 1'b1;
+    volts = -1.0443;
+    convert(volts, code, sar_code, low_level, high_level);
+    check(sar_code == ideal_sar(coarse_position(volts)),
+          $sformatf("SAR code %0d at %.4f V after a reset in the SAR pass, expected %0d",
+                    sar_code, volts, ideal_sar(coarse_position(volts))));
+    check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
+          $sformatf("code %0d at %.4f V after a reset in the SAR pass, ideal %0d",
+                    code, volts, ideal_code(volts)));
+    end_case();
+  endtask
+
+  // Toggle test_mode in the middle of a conversion
+  task automatic case_test_mode_toggle();
+    int code, sar_code, leaks;
+    logic [6:0] low_level, high_level;
+    real volts;
+    begin_case("test_mode_toggle");
+    leaks = test_out_leaks;
+
+    // Toggle off the clock edges in the SAR pass and in the fine pass
+    while (!(az && samp && clk))
+      next_edge();
+    volts = 0.8125;
+    model.vin = volts;
+    repeat (3) @(posedge clk);
+    #(0.41 * 2.0 * HALF_PERIOD);
+    test_mode = 1'b0;
+    repeat (2) @(posedge clk);
+    #(0.66 * 2.0 * HALF_PERIOD);
+    test_mode = 1'b1;
+    repeat (30) @(posedge clk);
+    #(0.18 * 2.0 * HALF_PERIOD);
+    test_mode = 1'b0;
+    repeat (20) @(posedge clk);
+    #(0.73 * 2.0 * HALF_PERIOD);
+    test_mode = 1'b1;
+    repeat (10) @(posedge clk);
+    #(0.5 * 2.0 * HALF_PERIOD);
+    test_mode = 1'b0;
+    read_valid(code);
+    check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
+          $sformatf("code %0d at %.4f V with test_mode toggled, ideal %0d", code, volts, ideal_code(volts)));
+
+    // Convert without test mode, then with it
+    volts = -0.2969;
+    convert(volts, code, sar_code, low_level, high_level);
+    check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
+          $sformatf("code %0d at %.4f V without test mode, ideal %0d", code, volts, ideal_code(volts)));
+    test_mode = 1'b1;
+    volts = 0.5704;
+    convert(volts, code, sar_code, low_level, high_level);
+    check(sar_code == ideal_sar(coarse_position(volts)),
+          $sformatf("SAR code %0d at %.4f V after the toggles, expected %0d",
+                    sar_code, volts, ideal_sar(coarse_position(volts))));
+    check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
+          $sformatf("code %0d at %.4f V after the toggles, ideal %0d", code, volts, ideal_code(volts)));
+    check(test_out_leaks == leaks,
+          $sformatf("test_out high %0d times without test mode", test_out_leaks - leaks));
     end_case();
   endtask
 
@@ -467,6 +596,8 @@ module tb_narzoom_ctrl;
     case_over_range();
     case_steady_valid();
     case_sar_offset();
+    case_reset_mid_conversion();
+    case_test_mode_toggle();
     if (FOUR_STATE)
       $display("SUMMARY cases=%0d failed=%0d checks=%0d unknown_outputs=%0d",
                total_cases, failed_cases, total_checks, unknown_outputs);

@@ -1,0 +1,105 @@
+"""Long model records: linearity, a long sine and the older capacitor mismatch model."""
+import os
+import pathlib
+import random
+import sys
+
+import numpy as np
+
+import measure
+import model_params
+import model_run
+import spectrum
+
+RAMP_CONVERSIONS = 262144
+RAMP_FROM = -1.25
+RAMP_TO = 1.25
+LONG_SINE = 65536
+ACCURATE_RANGE = 1.18
+OLDER_MODEL_SAMPLES = 5
+
+# The kit's older per-device model gives sigma(dC/C) = 0.028/sqrt(W L), the combined models
+# 0.0047/sqrt(W L), both with W and L in um.
+OLDER_SIGMA = 0.028 / 10.0
+GROUP_UNITS = model_params.GROUP_UNITS
+
+
+def linearity(rows, low=None, high=None):
+    """Worst |DNL| and |INL| in LSB from a ramp's code histogram, between two codes or the end codes."""
+    codes = np.array([code for _, code, _, _ in rows])
+    low = codes.min() + 1 if low is None else low
+    high = codes.max() - 1 if high is None else high
+    if high - low < 1024:
+        raise measure.MeasureError(f"the ramp covers codes {low} to {high} only")
+    counts = np.bincount(codes, minlength=measure.CODES)[low:high + 1].astype(float)
+    dnl = counts / counts.mean() - 1
+    inl = np.cumsum(dnl)
+    inl -= np.polyval(np.polyfit(np.arange(len(inl)), inl, 1), np.arange(len(inl)))
+    missing = int(np.count_nonzero(counts == 0))
+    return float(np.abs(dnl).max()), float(np.abs(inl).max()), missing, low, high, dnl, inl
+
+
+def older_model(parameters, seed):
+    """Parameters with each DAC unit redrawn from the older per-device mismatch model."""
+    draw = random.Random(seed)
+    changed = dict(parameters)
+    for side in ("p", "n"):
+        unit = sum(parameters[f"dac_{side}_{group}"] for group in range(len(GROUP_UNITS))) / sum(GROUP_UNITS)
+        for group, units in enumerate(GROUP_UNITS):
+            spread = sum(draw.gauss(0.0, OLDER_SIGMA) for _ in range(units))
+            changed[f"dac_{side}_{group}"] = parameters[f"dac_{side}_{group}"] + unit * spread
+    return changed
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
+    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
+
+    # Block simulations at the corner
+    parameters, figures = model_params.derive(folder / "blocks")
+    path = folder / "model.params"
+    model_params.write(path, parameters, seed)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    # Slow ramp over the whole range, noise off
+    rows = model_run.run(folder, "ramp", path, RAMP_CONVERSIONS,
+                         ["mode=ramp", f"conversions={RAMP_CONVERSIONS}", f"from={RAMP_FROM}",
+                          f"to={RAMP_TO}", "noise=0"])
+    # Judge the accurate range, and print the whole range beside it
+    dnl, inl, missing, low, high, dnl_curve, inl_curve = linearity(
+        rows, measure.ideal_code(-ACCURATE_RANGE), measure.ideal_code(ACCURATE_RANGE))
+    np.savetxt(folder / "linearity.txt", np.column_stack([np.arange(low, high + 1), dnl_curve, inl_curve]),
+               header="code dnl_lsb inl_lsb", fmt=["%d", "%.4f", "%.4f"])
+    print(f"ramp_codes = {high - low + 1}")
+    print(f"dnl_lsb = {dnl:.3f}")
+    print(f"inl_lsb = {inl:.3f}")
+    print(f"missing_codes = {missing}")
+    dnl, inl, missing, *_ = linearity(rows)
+    print(f"dnl_full_lsb = {dnl:.3f}")
+    print(f"inl_full_lsb = {inl:.3f}")
+    print(f"missing_codes_full = {missing}")
+
+    # Long sine, noise on
+    long_rows = model_run.sine(folder, "sine_long", path, conversions=LONG_SINE)
+    result = spectrum.tone_figures([code for _, code, _, _ in long_rows])
+    print(f"long_sndr_db = {result.sndr_db:.3f}")
+    print(f"long_sfdr_db = {result.sfdr_db:.3f}")
+
+    # The older per-device mismatch model of the MIM unit, as a sensitivity
+    worst = None
+    for sample in range(1, OLDER_MODEL_SAMPLES + 1):
+        older = folder / f"older_{sample}.params"
+        model_params.write(older, older_model(parameters, 1000 + sample), seed)
+        older_rows = model_run.sine(folder, f"sine_older_{sample}", older)
+        figure = spectrum.tone_figures([code for _, code, _, _ in older_rows]).sndr_db
+        print(f"older_model_sndr_{sample}_db = {figure:.3f}")
+        worst = figure if worst is None else min(worst, figure)
+    print(f"older_model_sndr_db = {worst:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, model_params.ParameterError) as error:
+        sys.exit(f"records: {error}")

@@ -1,0 +1,254 @@
+"""Tests of the real-number model, its runs and its parameter script."""
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import model_params  # noqa: E402
+import model_run  # noqa: E402
+import sine  # noqa: E402
+
+IDEAL = ROOT / "tests" / "cases" / "model_ideal.params"
+
+
+def built():
+    if not model_run.BINARY.exists():
+        pytest.fail(f"{model_run.BINARY} is missing; run make first")
+
+
+def with_changes(tmp_path, changes):
+    """The ideal parameter file with some values replaced."""
+    lines = []
+    for line in IDEAL.read_text().splitlines():
+        name = line.split()[0] if line.strip() and not line.startswith("#") else None
+        lines.append(f"{name} {changes[name]}" if name in changes else line)
+    path = tmp_path / "changed.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Conversions with ideal parameters
+def test_ideal_model_meets_the_ideal_code(tmp_path):
+    built()
+    inputs = [-1.1 + 0.0997 * step for step in range(23)]
+    rows = model_run.dc(tmp_path, "ideal", None, inputs, noise=False)
+    errors = [row[1] - measure.ideal_code(vin) for vin, row in zip(inputs, rows)]
+    print(f"ideal model: worst error {max(map(abs, errors))} LSB over {len(inputs)} inputs")
+    assert max(map(abs, errors)) <= 2
+
+
+def test_parameter_file_reads_back(tmp_path):
+    built()
+    inputs = [-0.5123, 0.0207, 0.7771]
+    without = model_run.dc(tmp_path, "without", None, inputs, noise=False)
+    read = model_run.dc(tmp_path, "read", IDEAL, inputs, noise=False)
+    print(f"codes without a file {[row[1] for row in without]}, with the ideal file {[row[1] for row in read]}")
+    assert [row[1] for row in read] == [row[1] for row in without]
+
+
+def normalised_loop(u, feedback):
+    """Fine result of the ideal second-order loop with the second integrator's feedback given."""
+    x1 = x2 = acc1 = acc2 = 0.0
+    for _ in range(90):
+        v = 1.0 if x2 >= 0 else -1.0
+        acc1 += v > 0
+        acc2 += acc1
+        x1, x2 = x1 + u - v, x2 + x1 - feedback * v
+    loop = load_loop_constants()
+    figures = loop.derive()
+    return int(loop.fine_code(int(acc2), figures["mult"], figures["offset"]))
+
+
+def load_loop_constants():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loop_constants", ROOT / "tools" / "loop_constants.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_feedback_capacitor_moves_the_fine_result(tmp_path):
+    built()
+    # x = 40.49 rounds to k = 40, u = 0.245 of the half-width. Cfb four thirds too large
+    # makes the normalised feedback 16/3 in place of 4.
+    vin = 40.49 * 0.0375 - 1.2
+    low = 38 * 512
+    nominal = model_run.dc(tmp_path, "nominal", IDEAL, [vin], noise=False)[0][1]
+    changed = with_changes(tmp_path, {"cfb_p": 0.2e-12, "cfb_n": 0.2e-12})
+    faulty = model_run.dc(tmp_path, "faulty", changed, [vin], noise=False)[0][1]
+    expected = normalised_loop(0.245, 4.0), normalised_loop(0.245, 16 / 3)
+    print(f"fine result {nominal - low} nominal, {faulty - low} with Cfb four thirds large, "
+          f"{expected} from the normalised loop")
+    assert abs(nominal - measure.ideal_code(vin)) <= 2
+    assert abs(nominal - low - expected[0]) <= 1 and abs(faulty - low - expected[1]) <= 1
+    assert abs(expected[1] - expected[0]) >= 4
+
+
+def test_noise_repeats_with_its_seed(tmp_path):
+    built()
+    inputs = [0.1234] * 6
+    first = [row[1] for row in model_run.dc(tmp_path, "first", IDEAL, inputs, noise=True)]
+    second = [row[1] for row in model_run.dc(tmp_path, "second", IDEAL, inputs, noise=True)]
+    noisy = with_changes(tmp_path, {"autozero_noise": 300e-6, "ota_noise": 100e-6})
+    spread = [row[1] for row in model_run.dc(tmp_path, "noisy", noisy, inputs, noise=True)]
+    changed = with_changes(tmp_path, {"autozero_noise": 300e-6, "ota_noise": 100e-6, "seed": 7})
+    other = [row[1] for row in model_run.dc(tmp_path, "other", changed, inputs, noise=True)]
+    print(f"quiet file {first}, noisy seed 1 {spread}, noisy seed 7 {other}")
+    assert first == second and len(set(first)) == 1
+    assert len(set(spread)) > 1 and spread != other
+
+
+def test_forced_offset_keeps_dc_codes(tmp_path):
+    built()
+    inputs = [-0.9, -0.3123, 0.2, 0.6611, 1.05]
+    for offset in (24, -24):
+        rows = model_run.run(tmp_path, f"offset{offset}", IDEAL, len(inputs),
+                             ["mode=dc", f"inputs={write_inputs(tmp_path, inputs)}", "noise=0",
+                              f"offset_mv={offset}"])
+        errors = [row[1] - measure.ideal_code(vin) for vin, row in zip(inputs, rows)]
+        print(f"offset {offset} mV: errors {errors}")
+        assert max(map(abs, errors)) <= 3
+
+
+def write_inputs(folder, inputs):
+    path = folder / "inputs.txt"
+    path.write_text("".join(f"{vin}\n" for vin in inputs))
+    return path
+
+
+@pytest.mark.parametrize("text", ["", "gain1 1e4\nnonsense 3\n", "gain1 lots\n"],
+                         ids=["empty", "unknown_name", "garbled_value"])
+def test_bad_parameter_file_fails(tmp_path, text):
+    built()
+    path = tmp_path / "bad.params"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        model_run.dc(tmp_path, "bad", path, [0.0], noise=False)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    built()
+    with pytest.raises(measure.MeasureError):
+        model_run.dc(tmp_path, "missing", tmp_path / "none.params", [0.0], noise=False)
+
+
+# Finite-gain integrator against its closed form
+@pytest.mark.parametrize("gain", [100.0, 1000.0])
+def test_finite_gain_integrator(tmp_path, gain):
+    # x1 after n steps of a constant charge is (1 - e) d (1 - (1 - l)^n) / l, with the leak
+    # l = Cdac/(A Cint) = 1.5/A and the gain error e = (Cdac + Cint)/(A Cint) = 2.5/A.
+    binary = tmp_path / "obj" / "Vtb_integrator"
+    command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "--build-jobs", "1",
+               "-Wno-fatal", "--top-module", "tb_integrator", "--Mdir", str(tmp_path / "obj"),
+               str(ROOT / "tests" / "model" / "tb_integrator.sv"), str(ROOT / "model" / "narzoom_model.sv")]
+    print("building the integrator testbench", flush=True)
+    subprocess.run(command, check=True, capture_output=True)
+    log = subprocess.run([str(binary), f"+gain={gain}"], check=True, capture_output=True, text=True).stdout
+    steps = [float(line.split()[2]) for line in log.splitlines() if line.startswith("STEP")]
+    assert len(steps) == 40
+
+    leak, error, drive = 1.5 / gain, 2.5 / gain, 1.5 * 0.01
+    for number, value in enumerate(steps, start=1):
+        expected = (1 - error) * drive * (1 - (1 - leak) ** number) / leak
+        assert value == pytest.approx(expected, rel=1e-9), f"step {number}"
+    ideal = drive * len(steps)
+    print(f"A = {gain:.0f}: x1 after 40 steps {steps[-1]:.6f} V, ideal {ideal:.6f} V")
+    # the gain error's 2.5/A taken as the leak would miss by far more than the tolerance
+    wrong = (1 - error) * drive * (1 - (1 - error) ** 40) / error
+    assert abs(wrong - steps[-1]) > 1e-6
+
+
+# Window position of the SAR pass
+def test_window_position_known_answer():
+    # x = 10.3 with k = 10 and x = 20.8 with k = 21 (window low levels 8 and 19)
+    rows = [(0.0, 0, 10.3 * 0.0375 - 1.2, 8), (0.0, 0, 20.8 * 0.0375 - 1.2, 19)]
+    assert sine.window_position(rows, 0.0) == pytest.approx(0.3)
+    assert sine.window_position(list(reversed(rows)), 0.0) == pytest.approx(0.3)
+    assert sine.window_position(rows, -0.0075) == pytest.approx(0.1)
+
+
+# Model output reader
+def test_read_codes_rejects_a_short_or_garbled_record(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("# input_v code held_v window_low\n0.1 16000 0.1 30\n0.2 17000 0.2 30\n")
+    assert len(model_run.read_codes(path, 2)) == 2
+    with pytest.raises(measure.MeasureError):
+        model_run.read_codes(path, 3)
+    path.write_text("0.1 16000 0.1 30\n0.2 seventeen 0.2 30\n")
+    with pytest.raises(measure.MeasureError):
+        model_run.read_codes(path, 2)
+    path.write_text("0.1 40000 0.1 30\n")
+    with pytest.raises(measure.MeasureError):
+        model_run.read_codes(path, 1)
+
+
+# Netlist reading of the parameter script
+NETLIST = """* two cells
+.subckt unit top bot
+XC top bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends unit
+.subckt pair a b c
+X1 a b unit
+X2 a inner unit
+C1 inner c 2.5f
++
+.ends pair
+"""
+
+
+def test_flatten_names_every_capacitor():
+    subckts = model_params.read_subckts(NETLIST)
+    items = list(model_params.flatten(subckts, "pair", "xp", ["a", "b", "c"]))
+    assert items == [("mim", "xp.x1.xc", "a", "b"), ("mim", "xp.x2.xc", "a", "xp.inner"),
+                     ("c", "xp.c1", "xp.inner", "c", pytest.approx(2.5e-15))]
+
+
+@pytest.mark.parametrize("text, value", [("2.5f", 2.5e-15), ("1e-12", 1e-12), ("3meg", 3e6), ("4.7pF", 4.7e-12)])
+def test_spice_numbers(text, value):
+    assert model_params.spice_number(text) == pytest.approx(value)
+
+
+def test_spice_number_rejects_garbage():
+    with pytest.raises(model_params.ParameterError):
+        model_params.spice_number("lots")
+
+
+def test_read_figures_needs_every_name():
+    log = "gain_db = 86.1\nswing_v = 1.59\n"
+    assert model_params.read_figures(log, ["gain_db", "swing_v"]) == {"gain_db": 86.1, "swing_v": 1.59}
+    with pytest.raises(model_params.ParameterError):
+        model_params.read_figures(log, ["gain_db", "residual_uv"])
+    with pytest.raises(model_params.ParameterError):
+        model_params.read_figures("gain_db = nan\n", ["gain_db"])
+
+
+# Linearity of the long ramp record
+def ramp_rows(codes):
+    return [(0.0, code, 0.0, 0) for code in codes]
+
+
+def test_linearity_of_a_perfect_ramp():
+    import records
+    rows = ramp_rows([code for code in range(2000, 5000) for _ in range(8)])
+    dnl, inl, missing, low, high, _, _ = records.linearity(rows)
+    assert (dnl, missing, low, high) == (pytest.approx(0.0), 0, 2001, 4998)
+    assert inl == pytest.approx(0.0, abs=1e-9)
+
+
+def test_linearity_finds_a_missing_and_a_wide_code():
+    import records
+    codes = [code for code in range(2000, 5000) for _ in range(8) if code != 3000]
+    codes += [3500] * 8
+    dnl, _, missing, *_ = records.linearity(ramp_rows(codes))
+    print(f"one missing and one double code: worst DNL {dnl:.3f}, missing {missing}")
+    assert missing == 1 and dnl == pytest.approx(1.0, abs=0.01)
+
+
+def test_linearity_needs_a_long_ramp():
+    import records
+    with pytest.raises(measure.MeasureError):
+        records.linearity(ramp_rows(list(range(100, 600))))
