@@ -28,8 +28,9 @@ figures are from that converter's first CI run.
      - k = SAR code + 1 before the clamp to 2..62. test_out carries the raw decisions, whose
        ideal is floor(x - 1/2).
      - sar bench, inputs at n + 0.3 and n + 0.7 at every corner. Controller test cases
-       vin_zero (SAR code 31, k = 32, levels 30 and 34) and sar_codes. The model check of
-       x - k over a sine record waits for the model.
+       vin_zero (SAR code 31, k = 32, levels 30 and 34) and sar_codes. The row
+       window_position holds x - k over the model's sine record, noise off, to half a coarse
+       LSB plus the comparator's SAR offset and the DAC level row's 0.016 coarse LSB.
    * - R2
      - At +1.2 V the clamped window put u at 1.0, F rounded to 2048 and dout wrapped to 0.
        At -1.2 V, F could reach -1 and read 32767.
@@ -37,7 +38,9 @@ figures are from that converter's first CI run.
      - F saturates to 0..2047 and Dout to 0..32767. The accurate range is +-1.18 V.
      - Controller test case over_range at +-1.19, +-1.2, +-1.25 and +-1.3 V (monotonic
        codes, the top rail, no wrap). The case expects exactly 0 at -1.2 V and reads 1, a
-       listed miss. Model runs and a transistor conversion at +1.19 V are pending.
+       listed miss. The row over_range_model runs the same eight inputs on the model with
+       each corner's parameters. One transistor conversion at +1.19 V, outside CI
+       (make records), read 32632 against an ideal 32631.
    * - R3
      - valid pulsed only when dout changed, so a steady input looked like a stalled channel.
      - moderate
@@ -50,14 +53,18 @@ figures are from that converter's first CI run.
        11.8 dB and a Hann window 42.9 dB on an ideal 15-bit quantiser.
      - serious
      - 7-term Blackman-Harris window, tone as +-7 bins, bins 0 to 7 left out as DC.
-     - The FFT and its tests come with the model and are pending.
+     - The FFT's own tests: the ideal quantiser reads 88.86 dB, 144 uV rms of added noise
+       72.02 dB and a rectangular window 19.84 dB. With this FFT a rectangular window reads
+       16.2 to 23.1 dB and a Hann window 62.0 to 62.2 dB over the sine's phase, not the
+       review's 11.8 and 42.9 dB, which still leaves both below the row.
    * - R5
      - With the comparator's 8 mV sigma limit (24 mV at 3 sigma), rounding and input motion
        take the input to 0.82 of the half-width and a one-LSB SAR error takes x1 to 0.60 V.
      - moderate
      - OTA1 is sized for +-0.6 V differential output.
-     - ota1 bench prints gain_swing_db, the gain at +-0.6 V, at every corner. The model sine
-       with the offset forced to +-24 mV is pending.
+     - ota1 bench prints gain_swing_db, the gain at +-0.6 V, at every corner. The row
+       sndr_forced_offset holds the model's sine with the comparator offset forced to +24 mV
+       and to -24 mV to the 72 dB limit at every corner.
    * - R6
      - 4 CPU minutes a conversion left room for about 600 steps a cycle beyond a 100 ns step.
      - moderate
@@ -99,26 +106,29 @@ figures are from that converter's first CI run.
      - moderate
      - The noise budget carries the term. The model runs the agreement inputs with its noise
        off and prints the noisy figure beside them.
-     - The model's parameter file, which will hold the .noise figure of the frozen error at
-       each corner, and the model_agreement row. Both come with the model and are pending.
+     - The model's parameter file holds the frozen error from .noise at each corner and
+       sample (74.9 uV at tt), and the convert bench prints model_delta_lsb with the noise
+       off and model_delta_noisy_lsb beside it.
    * - R9
      - The summing node holds Cint1 and its parasitic through phi1 and the DAC joins it in
        phi2, so charge balance gives a leak of Cdac/(A1 Cint1) = 1.5/A1, not the gain
        error's (Cdac + Cint1 + Cpar)/(A1 Cint1) of about 2.55/A1. A model with the larger
        term reads 1.7 times too much leak.
      - moderate
-     - The leak terms are Cdac/(A1 Cint1) and C2s/(A2 Cint2). The gain errors keep their
-       form.
-     - The model's own test of a finite-gain integrator against its closed form, and the
-       model_agreement row. Both come with the model and are pending.
+     - The leak terms are Cdac/(A1 Cint1) and (C2s + Cfb)/(A2 Cint2), because Cfb shares the
+       top plate of C2s and joins the second summing node with it. The gain errors keep
+       their form.
+     - The model's own test of a finite-gain integrator against its closed form at gains
+       of 100 and 1000, and the model_agreement row.
 
 One claim was not accepted. It put the DAC unit mismatch at 0.28 %, six times the plan's
 figure, from the kit's older per-device capacitor model (2.8 % over the square root of the
 area in um2). The combined models that signoff loads give 0.47 % over the same root
 (sw_mm_cmim, from the kit's charge-based measurements), which is 0.047 % for the 10 x 10 um
-unit, and the specification asks for the mismatch of the kit's models. The datasheet will
-name the model that the mismatch comes from. Under the older model the SNDR row would fail,
-and element shuffling in the coarse DAC would be the answer.
+unit, and the specification asks for the mismatch of the kit's models. The datasheet names
+the model that the mismatch comes from. Under the older model the SNDR row would fail, and
+element shuffling in the coarse DAC would be the answer. The model's records outside CI
+confirm it: five draws of the older model's unit mismatch gave 65.7 to 76.2 dB at tt.
 
 The review also found one point sound without a failing case. Seven met2 tracks a channel
 suffice, because no channel borders more than five groups, and the drawn DAC gives every

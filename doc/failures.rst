@@ -187,7 +187,11 @@ CI over its 30-minute aim
    30.3 minutes of wall time, the convert bench 29.4, the mismatch samples 26.3 and the sar
    bench 12.2, and each bench's time-out is now half again its figure (46, 45, 40 and 19
    minutes). The CI run of commit 60af9f2 on a clean clone then took 37 min 19 s in all, its
-   conversion benches 22.4 to 28.3 minutes of wall time.
+   conversion benches 22.4 to 28.3 minutes of wall time. With the model's sine bench (18 runs
+   of about 2.5 minutes each, block simulations included), the model's block simulations in
+   the convert bench, the controller's benches, the flow (7.7 minutes on 2 cores) and two
+   more planted faults (8.3 minutes for all three), the CI run of commit 73d1e51 took
+   50 min 36 s, with the narzoom configuration's rows at 39 minutes.
 
 reltol = 3e-3 flipped the decision latch
    reltol = 3e-3 halved the timepoints (25,387 for the edge conversion, 371 s), but in one
@@ -285,6 +289,61 @@ Comparator latch halfway after the operating point
    In the dac bench the comparator's output latch sat between its states after the
    operating point and drew 18 uA. The bench strobes the comparator once in its first slot,
    which only settles.
+
+Model
+-----
+
+First sine record read 34 dB
+   The model holds x1 and x2 to the swing that the ota benches measure. The first swing
+   figure drove the open copy 25 mV either way, but that copy closes on itself through
+   1 Gohm at DC, so its output followed the drive and read 50 mV. Held there, x1 lost the
+   loop and the sine bench at tt read 34.1 dB. The benches now ask the open copy for 1.6 V
+   of differential output either way and read where it stops (1.59 V for OTA1 at tt), and
+   the sine read 69.0 dB.
+
+Frozen auto-zero noise read 208 uV
+   The first noise deck integrated v(gp,gn) and v(sp,sn) apart, each from 0.03 Hz, which
+   gave 153 and 141 uV and a frozen error of 208 uV (sine bench, tt, 69.0 dB). The storage
+   capacitors hold v(sp) - v(gp), whose two terms are strongly correlated, and the OTA's
+   noise below the conversion rate, mostly flicker, is the same at auto-zero and through the
+   conversion that follows, so auto-zero removes it. The deck now reads the noise of
+   v(sp) - v(gp) on both sides through unit-gain sources, from the conversion rate
+   (130.6 Hz) upwards. It gives 74.9 uV at tt, near the plan's 79 uV, and the sine bench at
+   tt then read 77.1 dB without mismatch and 75.1 to 76.6 dB over five mismatch samples.
+
+Model DC runs took each input one conversion late
+   The model's testbench moved to the next DC input when it saw valid at a rising edge,
+   which comes after the DAC has sampled cycle 0, so the SAR pass converted the previous
+   input and the fine pass the new one, and five of six codes were wrong. The testbench now
+   records the result and moves to the next input at the falling edge of cycle 0, where
+   valid and dout are already up, ahead of the sampling edge.
+
+Logic fault not credited against the controller bench
+   The planted window-clamp fault raised the controller bench's failed checks from 1 to 8,
+   but signoff credits a fault only against a row that passes without it, and the
+   logic_bench row carries the over_range miss at exactly -1.2 V. The bench now prints the
+   failed checks of each case as well, and the project's row logic_window holds the
+   sar_codes case, which checks the SAR code and the window levels at 128 inputs, to zero.
+   The fault is caught there.
+
+Controller flow
+---------------
+
+Hold missed on the reset after the clock tree
+   Right after the tree, two endpoints missed hold, the worst by 0.456 ns on the reset pin of
+   the release synchroniser, because rst_n has a minimum input delay of zero from the mean
+   clock arrival. The flow skips its own repair after the tree, as the sign-off notes advise,
+   and flow/post_cts.tcl reads the SDC again and repairs timing, which added one hold buffer.
+
+Empty antenna report read as clean
+   The detailed router's antenna log is empty when there is no violation, so a missing count
+   would read as zero. The flow bench runs check_antennas on the routed design itself and
+   fails unless its log gives exactly one net count and one pin count.
+
+No typical power from the flow
+   With CORNERS = slow fast the flow's power report covers those two corners only. The flow
+   bench reads the routed design and its parasitics in its own one-corner session with the
+   typical Liberty and reports the power there.
 
 Benches
 -------

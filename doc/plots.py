@@ -83,7 +83,7 @@ def plot_sndr(run, label, output):
     axes.axhline(72, color="C3", linewidth=0.8, label="limit 72 dB")
     axes.axhline(78, color="C2", linewidth=0.8, linestyle="--", label="stretch 78 dB")
     axes.set_xticks(range(len(CORNERS)), CORNERS)
-    axes.legend(fontsize=7, loc="lower right")
+    axes.legend(fontsize=7, loc="upper right")
     style(axes, f"Model SNDR over corners and samples\n{label}", "corner", "SNDR (dB)")
     save(figure, output)
 

@@ -1,0 +1,408 @@
+narzoom datasheet
+=================
+
+narzoom is a 15-bit zoom incremental ADC macro in SKY130 for on-die telemetry. It converts
+a differential input of up to +-1.2 V, 130.6 times a second from a 12.8 kHz clock, and draws
+about 7 uA from a single 1.7 to 1.9 V supply. Each conversion is a 6-bit SAR search on a
+capacitor DAC of 2 x 64 MIM units, which finds the coarse code k, and a 90-cycle
+second-order incremental pass that resolves the window of four coarse LSBs around it to
+11 bits. The result is Dout = (k - 2) * 512 + F, with F from 0 to 2047.
+
+::
+
+   vinp,vinn --> DAC (2 x 64 MIM units, switches) --+--> integrator 1 --> integrator 2 --+
+                       ^ level select               +--> comparator mux <------------------+
+                       |                                      |
+   clk --> phase generator --> switch drivers <-- decision latch
+                                    ^                         |
+   bias (constant-gm) --> OTAs      +-- controller (SystemVerilog) --> dout, valid, test_out
+
+Normal operation
+----------------
+
+Hold rst_n low for at least twelve clock cycles after the supply is up, while the common-mode
+loops settle, then release it. The first conversion starts at the third rising edge of clk
+after the release, and every conversion after it follows at once. At the end of each
+conversion dout takes the new result and valid is high for one clock cycle, whether or not
+the code changed. Read dout while valid is high or at any time up to the next valid pulse.
+
+A conversion takes 98 cycles of clk:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Cycles
+     - Action
+   * - 0
+     - The DAC samples the input. Both integrators are reset, and OTA1's offset is stored on a
+       4.1 pF capacitor in series with each of its inputs.
+   * - 1 to 6
+     - SAR search, MSB first. The extra DAC unit is parked at vcm, so trial code t decides at
+       t + 1/2 coarse LSB.
+   * - 7
+     - k = SAR code + 1, limited to 2..62. The DAC levels k - 2 and k + 2 are set up.
+   * - 8 to 97
+     - Fine pass. In each cycle the comparator decides on integrator 2, and the decision
+       selects level k + 2 or k - 2 for the same cycle's integration.
+
+The input is sampled again in every fine cycle, so it must stay within the window of the
+SAR search (plus or minus one coarse LSB of 37.5 mV) through the conversion. A sine at full
+swing and 0.49 Hz moves by half a coarse LSB in one conversion.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V, shared by the analog core and the controller
+   * - vinp, vinn
+     - analog in
+     - differential input, 0.3 to 1.5 V each around a common mode of 0.9 V
+   * - vrefp, vrefn, vcm
+     - analog in
+     - 1.5 V, 0.3 V and 0.9 V from the board, each decoupled there
+   * - clk
+     - in
+     - 12.8 kHz, 50 % duty. High is the sampling phase, low the integrating phase.
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - test_mode
+     - in
+     - selects the test output
+   * - dout[14:0]
+     - out
+     - last result, held for a whole conversion
+   * - valid
+     - out
+     - high for one cycle at the end of every conversion
+   * - test_out
+     - out
+     - in test mode, the six SAR decisions MSB first in the second half of cycles 1 to 6,
+       then the 90-bit bitstream in cycles 8 to 97. Low otherwise.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd
+     - 1.7 V
+     - 1.8 V
+     - 1.9 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 100 C
+   * - Clock frequency
+     -
+     - 12.8 kHz
+     -
+   * - Differential input, full scale
+     - -1.2 V
+     -
+     - +1.2 V
+   * - Differential input, accurate range
+     - -1.18 V
+     -
+     - +1.18 V
+   * - Source resistance of each input
+     -
+     - 1 kohm
+     -
+
+Beyond +-1.18 V the window is clamped at the ends of the DAC and the input falls outside the
+part of the window that the fine pass resolves. Codes there stay monotonic and saturate at 0
+and 32767 without wrapping.
+
+Results
+-------
+
+Every figure below comes from the CI run of commit 73d1e51 on a clean clone (2026-12-21,
+``signoff run`` of both configurations), except where a row names a record made outside CI.
+The source column says where a figure comes from: transistors with the drawn DAC extracted
+and every other block as its schematic, a block schematic alone, the drawn DAC alone, the
+real-number model, or the controller's RTL and routed layout.
+
+.. list-table:: Converter
+   :header-rows: 1
+   :widths: 30 12 12 12 12 22
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - SNDR, 1.62 Vpp 0.49 Hz sine, worst of five mismatch samples
+     - >= 72 dB
+     - 75.09 dB
+     - 76.52 dB
+     - 73.95 dB
+     - model
+   * - SNDR without mismatch (stretch 78 dB)
+     -
+     - 77.10 dB
+     - 79.19 dB
+     - 75.47 dB
+     - model
+   * - SFDR without mismatch (stretch 86 dB)
+     -
+     - 93.4 dB
+     - 94.5 dB
+     - 91.9 dB
+     - model
+   * - SNDR with the comparator offset forced to +-24 mV
+     - >= 72 dB
+     - 76.85 dB
+     - 79.00 dB
+     - 75.32 dB
+     - model
+   * - DC code error, inputs -0.8511, 0.0207 and 0.9374 V
+     - <= 32 LSB
+     - 2 LSB
+     - 1 LSB
+     - 2 LSB
+     - transistors, extracted DAC
+   * - Code error beside a coarse transition (x = 40.52)
+     - <= 64 LSB
+     - 0
+     - 0
+     - 0
+     - transistors, extracted DAC
+   * - SAR code error in test mode, six inputs
+     - <= 1
+     - 0
+     - 0
+     - 0
+     - transistors, extracted DAC
+   * - DC code error under mismatch, two samples
+     - <= 32 LSB
+     - 1 LSB
+     -
+     -
+     - transistors, extracted DAC
+   * - Model against transistors on the three DC inputs, noise off
+     - <= 8 LSB
+     - 3 LSB
+     - 0
+     - 1 LSB
+     - model and transistors
+   * - The same with the model's noise on
+     -
+     - 3 LSB
+     - 1 LSB
+     - 2 LSB
+     - model and transistors
+   * - Analog supply current
+     - <= 25 uA
+     - 5.87 uA
+     - 5.64 uA
+     - 7.04 uA
+     - transistors, extracted DAC
+   * - Reference current, each of vrefp and vrefn
+     -
+     - 0.069 uA
+     - 0.077 uA
+     - 0.061 uA
+     - transistors, extracted DAC
+   * - DAC level error, 65 levels
+     - <= 8 LSB
+     - 1.86 LSB
+     - 0.93 LSB
+     - 2.50 LSB
+     - drawn DAC alone
+
+The DC limits apply at tt; the other corners are printed for reference. The supply current
+of the analog core is measured on transistors. The controller runs in co-simulation, so no
+transistor bench counts its current. Its power in the routed flow at 1.8 V and 12.8 kHz, with
+dec toggling at half the clock rate, is 1.38 uW, or 0.77 uA, which brings the estimated
+supply current at tt to 6.64 uA.
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Figure
+     - Limit
+     - Worst
+     - Source
+   * - OTA1 open-loop DC gain
+     - >= 72 dB
+     - 86.0 dB (slow_cold)
+     - schematic
+   * - OTA2 open-loop DC gain
+     - >= 72 dB
+     - 84.7 dB (slow_cold)
+     - schematic
+   * - CMFB phase margin, integrators 1 and 2
+     - >= 50 deg
+     - 90.6 and 87.9 deg (fast_hot)
+     - schematic
+   * - Differential loop phase margin, integrators 1 and 2
+     - >= 60 deg
+     - 91.4 and 89.0 deg (fast_hot)
+     - schematic
+   * - Bias start-up
+     - <= 100 us
+     - 1.74 us (slow_cold)
+     - schematic
+   * - Comparator offset sigma, 30 samples
+     - <= 8 mV
+     - 2.48 mV (tt)
+     - schematic
+   * - Summing-node residual after auto-zero, ten samples
+     - <= 73 uV
+     - 6.31 uV (tt)
+     - schematic
+
+.. list-table:: Controller
+   :header-rows: 1
+   :widths: 50 14 36
+
+   * - Figure
+     - Limit
+     - Result
+   * - Failed checks of the self-checking bench around the model
+     - 0
+     - 1 of 183,082, not met (see below)
+   * - Failed SAR code and window checks in the same bench
+     - 0
+     - 0
+   * - Outputs unknown after reset, Icarus
+     - 0
+     - 0 over 1,688 checked edges
+   * - Routed violations (detailed route and antenna)
+     - 0
+     - 0
+   * - Setup and hold slack at the slow corner, 5 % derate
+     - >= 0
+     - 31,249 ns and 0.319 ns
+   * - Setup and hold slack at the fast corner, 5 % derate
+     - >= 0
+     - 31,249 ns and 0.116 ns
+   * - Cells and area of the routed controller
+     -
+     - 779 cells, 7,442 um2
+
+One check of the controller bench is not met. At exactly -1.2 V the bench expects code 0
+and reads 1. With ideal parameters the loop lands x2 on exactly zero at the window's edge,
+and the comparator takes zero as a 1. The input lies outside the accurate range, and the
+converter's own model with each corner's parameters reads 0 there. The row stays open with
+its attempts on the pending list.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so every
+noise figure here is an estimate from .noise and kT/C, and so is every SNDR above. The
+model draws three terms. The frozen auto-zero error is the noise of v(sp) - v(gp) on both
+sides with OTA1 in auto-zero, integrated from the conversion rate upwards, and is redrawn
+every conversion. The sampled noise of each fine cycle adds the DAC's kT/C on both sides to
+the same OTA noise. The comparator's noise is the kT/C of its input capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Term, rms, differential
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Frozen auto-zero error
+     - 74.9 uV
+     - 55.7 uV
+     - 91.1 uV
+   * - Sampled noise each fine cycle
+     - 78.9 uV
+     - 60.0 uV
+     - 95.8 uV
+   * - Comparator noise each decision
+     - 460 uV
+     - 466 uV
+     - 503 uV
+
+The frozen error reaches the code one to one, and it is the largest term of the noise
+budget. The 78 dB stretch row needs it cut, which is what a chopped first integrator would
+do.
+
+Mismatch
+--------
+
+The DAC's unit mismatch comes from the kit's combined model set that the sign-off loads,
+sigma(dC/C) = 0.0047/sqrt(W L) for the MIM capacitor (0.047 % for the 10 x 10 um unit). Each
+mismatch sample draws every unit, every transistor and every other capacitor of the blocks
+that feed the model.
+
+Records outside CI
+------------------
+
+``make records`` runs these on the model at tt, with the parameters of its own block
+simulations, and one transistor conversion (``signoff sim records/narzoom_records.toml
+records over_range --corner tt``). The model records ran on commit 73d1e51. The transistor
+conversion ran on the working tree just before that commit, whose circuit and bench files
+the commit holds unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Record
+     - Result
+   * - Slow ramp over -1.25 to +1.25 V, 262,144 conversions, noise off, DNL and INL over
+       the accurate range (codes 273 to 32495)
+     - DNL 1.08 LSB, INL 1.43 LSB, no missing code
+   * - The same over the whole ramp
+     - DNL 9.42 LSB, INL 18.8 LSB and 2 missing codes, all at the clamped windows beyond
+       +-1.18 V
+   * - Sine of 65,536 conversions, noise on
+     - SNDR 76.58 dB, SFDR 94.78 dB
+   * - Sine with each DAC unit redrawn from the kit's older per-device model,
+       0.028/sqrt(W L), five draws made in Python
+     - SNDR 65.7 to 76.2 dB, two draws of five below 72 dB
+   * - One transistor conversion at +1.19 V, extracted DAC
+     - code 32632 against an ideal 32631
+
+The older model's unit mismatch is six times the combined models' figure and is given as a
+sensitivity, not as a row. The draws are made in Python on the model's unit values, not by
+the kit's model in ngspice. Element shuffling in the coarse DAC would answer the draws that
+miss the limit.
+
+Plots
+-----
+
+.. figure:: spectrum.png
+
+   Spectrum of the model's sine record at tt without mismatch (CI run of commit 73d1e51).
+
+.. figure:: sndr.png
+
+   Model SNDR at each corner, five mismatch samples and the unmatched run (CI run of commit
+   73d1e51).
+
+.. figure:: code_error.png
+
+   Code error against input: a model sweep at tt with the noise off, and the transistor
+   conversions of the convert and edge benches at every corner (CI run of commit 73d1e51).
+
+.. figure:: dac_layout.png
+
+   The drawn DAC, 296.6 x 163.0 um, by layout/dac.py.
+
+.. figure:: controller_layout.png
+
+   The routed controller on sky130hd, by the stock OpenROAD flow through flow/run.sh.

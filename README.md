@@ -11,58 +11,52 @@ narzoom is a 15-bit zoom incremental ADC macro in SKY130 for the on-die telemetr
  bias (constant-gm) ──► OTAs      └── controller (SystemVerilog) ──► dout, valid, test_out
 ```
 
+## Quick start
+
+Build everything, then convert an input on the real-number model with ideal parameters, which prints the code beside the ideal one in well under a second:
+
+    make
+    make convert VIN=0.25
+
+`make convert VIN="0.25 -0.8" PARAMS=file` converts several inputs, with a parameter file that a sine or convert bench wrote from its block simulations. The same conversion on transistors, with the drawn DAC extracted, takes 15 to 25 minutes and prints `code_1` beside `ideal_1`:
+
+    signoff sim signoff/narzoom.toml edge --corner tt
+
 ## Results
 
-These figures come from `signoff run signoff/narzoom.toml` and `signoff run signoff/narzoom_dac.toml` on 2026-12-21, run on a clone of commit f1245d4 with this commit's circuit and bench changes applied (high-threshold logic pfets in the drivers and the phase generator, KLU in the conversion decks). The verdicts were SIGNOFF OPEN for narzoom, whose open items are all on the pending list, and SIGNOFF PASS for narzoom_dac. The rows marked "extracted" in the DAC column ran on the drawn and extracted DAC, and these include every whole-converter row. The other blocks are schematics without wire loads, and no figure comes from the model, which is not built yet.
+These figures come from the CI run of commit 73d1e51 on a clean clone, on 2026-12-21. It passed its tests (153 passed, 2 listed misses) and ended SIGNOFF OPEN for narzoom, whose one open item is on the pending list, and SIGNOFF PASS for narzoom_dac, in 50 min 36 s. Transistor rows ran with the drawn DAC extracted and every other block as its schematic, and the model rows ran on parameters from block simulations at the same corner. doc/datasheet.rst has every corner, the noise estimates and the plots.
 
-| row | limit | worst | where | DAC |
+| row | limit | worst | where | from |
 |---|---|---|---|---|
-| DC code error, three inputs inside ±1.1 V | at most 32 LSB | 2 LSB | tt | extracted |
-| code error beside a coarse transition | at most 64 LSB | 0 | tt, slow_cold, fast_hot | extracted |
-| SAR code error in test mode | at most 1 coarse LSB | 0 | tt, slow_cold, fast_hot | extracted |
-| supply current | at most 25 uA | 5.87 uA | tt | extracted |
-| DC code error under mismatch, two samples | at most 32 LSB | 1 LSB | tt | extracted |
-| DAC level error, 65 levels | at most 8 LSB | 2.50 LSB | fast_hot | extracted |
-| OTA1 DC gain | at least 72 dB | 86.00 dB | slow_cold | |
-| OTA2 DC gain | at least 72 dB | 84.74 dB | slow_cold | |
-| CMFB 1 phase margin | at least 50 deg | 90.6 deg | fast_hot | |
-| CMFB 2 phase margin | at least 50 deg | 87.9 deg | fast_hot | |
-| integrator 1 loop phase margin | at least 60 deg | 91.4 deg | fast_hot | |
-| integrator 2 loop phase margin | at least 60 deg | 89.0 deg | fast_hot | |
-| bias start-up | at most 100 us | 1.74 us | slow_cold | |
-| comparator offset sigma, 30 samples | at most 8 mV | 2.48 mV | tt | |
-| auto-zero residual, ten samples | at most 73 uV | 6.31 uV | tt | |
-| model SNDR, model agreement, controller bench, reset test, flow | | not measured | pending | |
+| SNDR, 1.62 Vpp 0.49 Hz sine, five mismatch samples a corner | at least 72 dB | 73.95 dB | fast_hot | model |
+| SNDR with the comparator offset forced to ±24 mV | at least 72 dB | 75.32 dB | fast_hot | model |
+| SNDR stretch, without mismatch | at least 78 dB | 75.47 dB, not met (stretch) | fast_hot | model |
+| SFDR stretch, without mismatch | at least 86 dB | 91.9 dB | fast_hot | model |
+| model against transistors, three DC inputs, noise off | at most 8 LSB | 3 LSB | tt | model, transistors |
+| DC code error, three inputs inside ±1.1 V | at most 32 LSB | 2 LSB | tt | transistors |
+| code error beside a coarse transition | at most 64 LSB | 0 | every corner | transistors |
+| SAR code error in test mode | at most 1 coarse LSB | 0 | every corner | transistors |
+| DC code error under mismatch, two samples | at most 32 LSB | 1 LSB | tt | transistors |
+| supply current | at most 25 uA | 5.87 uA | tt | transistors |
+| DAC level error, 65 levels | at most 8 LSB | 2.50 LSB | fast_hot | drawn DAC |
+| OTA1 and OTA2 DC gain | at least 72 dB | 86.0 and 84.7 dB | slow_cold | schematic |
+| CMFB phase margins | at least 50 deg | 87.9 deg | fast_hot | schematic |
+| integrator loop phase margins | at least 60 deg | 89.0 deg | fast_hot | schematic |
+| bias start-up | at most 100 us | 1.74 us | slow_cold | schematic |
+| comparator offset sigma, 30 samples | at most 8 mV | 2.48 mV | tt | schematic |
+| auto-zero residual, ten samples | at most 73 uV | 6.31 uV | tt | schematic |
+| controller bench around the model, failed checks | 0 | 1, not met | | RTL |
+| reset test, unknown outputs | 0 | 0 | | RTL |
+| routed controller, violations | 0 | 0 | | layout |
+| routed controller, hold slack at the slow and fast corners | at least 0 | 0.319 and 0.116 ns | | layout |
 
-The convert bench also ran its three inputs at slow_cold and fast_hot, where no row judges them: the codes were 4764, 16666 and 29183 at slow_cold and 4764, 16665 and 29182 at fast_hot, against ideal codes of 4764, 16667 and 29183. The supply current was 5.64 uA at slow_cold and 7.04 uA at fast_hot, and each reference delivered 0.061 to 0.077 uA. The drawn DAC measures 296.6 x 163.0 um (48,340 um2), and extraction adds 2,637 fF of wiring capacitance. Its level error was 1.86 LSB at tt and 0.93 LSB at slow_cold, and the worst level was always the top one. A transistor conversion took 51,800 to 58,700 timepoints and 25 to 30 CPU minutes under the run's full load. The narzoom run took 42 minutes on 8 cores, and each conversion ran 25 to 30 minutes of wall time.
-
-Crossings of the supply, temperature and passive ranges outside the sign-off corners are in doc/crossings.rst.
-
-## Ports
-
-| port | direction | description |
-|---|---|---|
-| vdd, vss | supply | 1.7 to 1.9 V, shared by the analog core and the controller |
-| vinp, vinn | analog in | differential input, 0.3 to 1.5 V each, common mode 0.9 V, accurate within ±1.18 V |
-| vrefp, vrefn, vcm | analog in | 1.5 V, 0.3 V and 0.9 V from the board |
-| clk | in | 12.8 kHz, 50 % duty |
-| rst_n | in | asynchronous reset, active low; hold it for at least twelve cycles after power-up while the CMFB loops settle |
-| test_mode | in | selects the test output |
-| dout[14:0] | out | last result, held for a whole conversion |
-| valid | out | high for one cycle at the end of every conversion |
-| test_out | out | in test mode, the six SAR decisions MSB first in the second half of cycles 1 to 6, then the 90-bit bitstream in cycles 8 to 97; low otherwise |
-
-A conversion takes 98 cycles: the sample and auto-zero in cycle 0, the SAR search in cycles 1 to 6, the window set-up in cycle 7 and the fine pass in cycles 8 to 97. The next conversion starts at once. The first starts at the third rising edge of clk after rst_n is released.
+The one open row is the controller bench's check at exactly −1.2 V, where it expects code 0 and reads 1 with the model's ideal parameters. The pending list gives its attempts. Noise figures and every SNDR are estimates from .noise and kT/C, because ngspice has no periodic noise analysis. The controller's own current, 0.77 uA from the routed flow's power at 12.8 kHz, is not in the transistor figure. Crossings of the supply, temperature and passive ranges are in doc/crossings.rst.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, and the tools that it drives (ngspice with XSPICE, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`). Only a run whose last line reads `SIGNOFF PASS` is signed off. Items not met yet are listed in `signoff/pending`, which every run prints.
+The project needs `signoff`, the sign-off command installed on this machine, and the tools that it drives (ngspice with XSPICE, Verilator, Icarus Verilog, the stock OpenROAD flow under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`). Only a run whose last line reads `SIGNOFF PASS` is signed off. Items not met yet are listed in `signoff/pending`, which every run prints.
 
-To build the controller and the DAC layout and run one conversion at the typical corner, which prints the code (`code_1`) beside the ideal one:
-
-    make && signoff sim signoff/narzoom.toml edge --corner tt
-
-`make` writes the DAC's GDS to build/gds/dac.gds with gdstk, which `requirements.txt` pins. The DAC alone, with DRC, LVS, extraction and its level bench, signs off with `signoff run signoff/narzoom_dac.toml`. `make picture` redraws doc/dac_layout.png from the GDS with KLayout's Python module, and `make crossings` runs the block benches at the crossings.
+`make` builds the gm/ID tables, the controller for d_cosim, the model with the controller under Verilator, and the DAC's GDS (build/gds/dac.gds, drawn with gdstk, which `requirements.txt` pins). The DAC alone, with DRC, LVS, extraction and its level bench, signs off with `signoff run signoff/narzoom_dac.toml`.
 
 To run the tests, the sign-off of every configuration in `signoff/` and print the open items:
 
@@ -70,16 +64,29 @@ To run the tests, the sign-off of every configuration in `signoff/` and print th
 
 `.ci/run` installs what the checks use and then runs `make check`.
 
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make records` | the long model records (a ramp for DNL and INL, a long sine, the older capacitor mismatch model) and one transistor conversion at +1.19 V, outside CI |
+| `make plots PLOT_RUN=folder PLOT_LABEL=name` | redraws the datasheet's plots from a sign-off run's output folder |
+| `make flow` and `make controller-picture` | the controller through the stock OpenROAD flow, and its layout picture |
+| `make picture` | redraws doc/dac_layout.png from the GDS with KLayout's Python module |
+| `make crossings` | the block benches at the crossings of the specification's ranges |
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | one analog block a file: dac, drivers, phases, integrator1, integrator2, comparator, bias, and the top narzoom |
 | rtl | the controller, its d_cosim wrapper and the loop constants |
-| benches | ngspice benches under the names that the limits use, and their measurement scripts |
-| layout | the gdstk script that draws the DAC, and the script that renders its picture |
+| model | the real-number model of the analog core and the testbench that runs it with the controller |
+| flow | the script, configuration and constraints of the controller's OpenROAD flow |
+| benches | ngspice benches under the names that the limits use, the model's parameter script, the FFT and the other measurement scripts |
+| layout | the gdstk script that draws the DAC, and the scripts that render the DAC's and the controller's pictures |
 | signoff | the two configurations (the whole converter, and the drawn DAC alone), their locked limits and the pending list |
 | crossings | the configuration that runs the block benches at the crossings of the specification's ranges |
-| tests | pytest tests of the measurement code and the controller, test cases and planted faults |
+| records | the configuration of the long records outside CI |
+| tests | pytest tests of the measurement code, the model and the controller, the controller's testbenches, test cases and planted faults |
 | tools | the gm/ID table generator and the loop-constant generator |
-| doc | the design review, the design failures, the crossing results and the DAC layout picture |
+| doc | the datasheet with its plots and their generator, the design review, the design failures and the crossing results |
