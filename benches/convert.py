@@ -67,7 +67,8 @@ def read_currents(log):
 def over_range_faults(inputs, codes):
     """Steps down, wrapped codes and missed rails of a run from the bottom of the range to the top."""
     faults = []
-    for (low_input, low_code), (high_input, high_code) in zip(zip(inputs, codes), zip(inputs[1:], codes[1:])):
+    pairs = list(zip(inputs, codes))
+    for (low_input, low_code), (high_input, high_code) in zip(pairs, pairs[1:]):
         if high_code < low_code:
             faults.append(f"code falls from {low_code} at {low_input} V to {high_code} at {high_input} V")
     for vin, code in zip(inputs, codes):
@@ -80,9 +81,7 @@ def over_range_faults(inputs, codes):
 
 def model_codes(folder):
     """Block simulations at the corner, then the model at the bench's inputs and beyond the range."""
-    parameters, figures = model_params.derive(folder / "blocks")
-    path = folder / "model.params"
-    model_params.write(path, parameters, int(os.environ.get("SIGNOFF_SEED", "1") or 1))
+    path, _, figures = model_params.prepare(folder)
     quiet = model_run.dc(folder, "dc_quiet", path, INPUTS, noise=False)
     noisy = model_run.dc(folder, "dc_noisy", path, INPUTS, noise=True)
     over = model_run.dc(folder, "over_range", path, OVER_RANGE, noise=False)
@@ -117,8 +116,7 @@ def main():
     print(f"dc_error_lsb = {measure.worst_result_error(results)}")
 
     # model against transistors, noise off as in the transistor runs
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    model_params.print_figures(figures)
     codes = [code for _, code, _ in results]
     for number, (quiet_code, noisy_code) in enumerate(zip(quiet, noisy), start=1):
         print(f"model_code_{number} = {quiet_code}")

@@ -4,9 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
-import sys
 
-import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -330,16 +328,15 @@ def write(path, parameters, seed):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "blocks"
-    parameters, figures = derive(folder)
-    write(folder / "model.params", parameters, int(os.environ.get("SIGNOFF_SEED", "1") or 1))
+def prepare(folder):
+    """Block simulations in folder/blocks and the parameter file folder/model.params."""
+    folder = pathlib.Path(folder)
+    parameters, figures = derive(folder / "blocks")
+    path = folder / "model.params"
+    write(path, parameters, int(os.environ.get("SIGNOFF_SEED", "1") or 1))
+    return path, parameters, figures
+
+
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ParameterError, measure.MeasureError, KeyError) as error:
-        sys.exit(f"model_params: {error}")

@@ -4,6 +4,7 @@ import pathlib
 import subprocess
 
 import measure
+import spectrum
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "narzoom_run"
@@ -63,10 +64,13 @@ def dc(folder, name, parameters, inputs, noise):
                ["mode=dc", f"inputs={folder / (name + '.inputs')}", f"noise={int(noise)}"])
 
 
-def sine(folder, name, parameters, conversions=SINE_CONVERSIONS, extra=()):
-    """The sine record, noise on unless extra turns it off."""
-    options = ["mode=sine", f"conversions={conversions}", f"amplitude={SINE_AMPLITUDE}",
-               f"frequency={SINE_FREQUENCY}"]
-    if not any(option.startswith("noise=") for option in extra):
-        options.append("noise=1")
-    return run(folder, name, parameters, conversions, options + list(extra))
+def sine(folder, name, parameters, conversions=SINE_CONVERSIONS, noise=True, extra=()):
+    """The sine record."""
+    return run(folder, name, parameters, conversions,
+               ["mode=sine", f"conversions={conversions}", f"amplitude={SINE_AMPLITUDE}",
+                f"frequency={SINE_FREQUENCY}", f"noise={int(noise)}", *extra])
+
+
+def tone(rows):
+    """SNDR, SFDR and the tone of a record's codes."""
+    return spectrum.tone_figures([row[1] for row in rows])

@@ -9,7 +9,6 @@ import numpy as np
 import measure
 import model_params
 import model_run
-import spectrum
 
 RAMP_CONVERSIONS = 262144
 RAMP_FROM = -1.25
@@ -56,11 +55,8 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
 
     # Block simulations at the corner
-    parameters, figures = model_params.derive(folder / "blocks")
-    path = folder / "model.params"
-    model_params.write(path, parameters, seed)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    path, parameters, figures = model_params.prepare(folder)
+    model_params.print_figures(figures)
 
     # Slow ramp over the whole range, noise off
     rows = model_run.run(folder, "ramp", path, RAMP_CONVERSIONS,
@@ -82,7 +78,7 @@ def main():
 
     # Long sine, noise on
     long_rows = model_run.sine(folder, "sine_long", path, conversions=LONG_SINE)
-    result = spectrum.tone_figures([code for _, code, _, _ in long_rows])
+    result = model_run.tone(long_rows)
     print(f"long_sndr_db = {result.sndr_db:.3f}")
     print(f"long_sfdr_db = {result.sfdr_db:.3f}")
 
@@ -92,7 +88,7 @@ def main():
         older = folder / f"older_{sample}.params"
         model_params.write(older, older_model(parameters, 1000 + sample), seed)
         older_rows = model_run.sine(folder, f"sine_older_{sample}", older)
-        figure = spectrum.tone_figures([code for _, code, _, _ in older_rows]).sndr_db
+        figure = model_run.tone(older_rows).sndr_db
         print(f"older_model_sndr_{sample}_db = {figure:.3f}")
         worst = figure if worst is None else min(worst, figure)
     print(f"older_model_sndr_db = {worst:.3f}")

@@ -6,7 +6,6 @@ import sys
 import measure
 import model_params
 import model_run
-import spectrum
 
 # Comparator offset forced onto the sine record, three times the offset row's sigma
 FORCED_OFFSET_MV = 24.0
@@ -25,22 +24,19 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
 
     # Block simulations at the corner and sample
-    parameters, figures = model_params.derive(folder / "blocks")
-    path = folder / "model.params"
-    model_params.write(path, parameters, int(os.environ.get("SIGNOFF_SEED", "1") or 1))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    path, parameters, figures = model_params.prepare(folder)
+    model_params.print_figures(figures)
 
     # Sine record and its spectrum
     rows = model_run.sine(folder, "sine", path)
-    result = spectrum.tone_figures([code for _, code, _, _ in rows])
+    result = model_run.tone(rows)
     print(f"tone_bin = {result.tone_bin}")
     print(f"tone_dbfs = {result.tone_dbfs:.3f}")
     print(f"sndr_db = {result.sndr_db:.3f}")
     print(f"sfdr_db = {result.sfdr_db:.3f}")
 
     # Window position over the record, noise off so that only the offset moves k
-    quiet = model_run.sine(folder, "sine_quiet", path, extra=["noise=0"])
+    quiet = model_run.sine(folder, "sine_quiet", path, noise=False)
     print(f"window_position_lsb = {window_position(quiet, parameters['offset_sar']):.4f}")
     print(f"window_position_noisy_lsb = {window_position(rows, parameters['offset_sar']):.4f}")
 
@@ -49,7 +45,7 @@ def main():
     for sign, label in ((1, "plus"), (-1, "minus")):
         forced = model_run.sine(folder, f"sine_offset_{label}", path,
                                 extra=[f"offset_mv={sign * FORCED_OFFSET_MV}"])
-        figure = spectrum.tone_figures([code for _, code, _, _ in forced]).sndr_db
+        figure = model_run.tone(forced).sndr_db
         print(f"sndr_offset_{label}_db = {figure:.3f}")
         worst = figure if worst is None else min(worst, figure)
     print(f"sndr_offset_db = {worst:.3f}")

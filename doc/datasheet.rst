@@ -227,7 +227,7 @@ real-number model, or the controller's RTL and routed layout.
      - 2.50 LSB
      - drawn DAC alone
 
-The DC limits apply at tt; the other corners are printed for reference. The supply current
+The DC limits apply at tt, and the other corners are printed for reference. The supply current
 of the analog core is measured on transistors. The controller runs in co-simulation, so no
 transistor bench counts its current. Its power in the routed flow at 1.8 V and 12.8 kHz, with
 dec toggling at half the clock rate, is 1.38 uW, or 0.77 uA, which brings the estimated

@@ -40,7 +40,8 @@ figures are from that converter's first CI run.
        codes, the top rail, no wrap). The case expects exactly 0 at -1.2 V and reads 1, a
        listed miss. The row over_range_model runs the same eight inputs on the model with
        each corner's parameters. One transistor conversion at +1.19 V, outside CI
-       (make records), read 32632 against an ideal 32631.
+       (make records, on the working tree just before commit 73d1e51), read 32632 against an
+       ideal 32631.
    * - R3
      - valid pulsed only when dout changed, so a steady input looked like a stalled channel.
      - moderate
@@ -53,10 +54,11 @@ figures are from that converter's first CI run.
        11.8 dB and a Hann window 42.9 dB on an ideal 15-bit quantiser.
      - serious
      - 7-term Blackman-Harris window, tone as +-7 bins, bins 0 to 7 left out as DC.
-     - The FFT's own tests: the ideal quantiser reads 88.86 dB, 144 uV rms of added noise
-       72.02 dB and a rectangular window 19.84 dB. With this FFT a rectangular window reads
-       16.2 to 23.1 dB and a Hann window 62.0 to 62.2 dB over the sine's phase, not the
-       review's 11.8 and 42.9 dB, which still leaves both below the row.
+     - The FFT's own tests in tests/test_spectrum.py, whose printed figures are: the ideal
+       quantiser reads 88.86 dB, 144 uV rms of added noise 72.02 dB and a rectangular window
+       19.84 dB. In a scratch scan over 60 sine phases, outside the project, this FFT read
+       16.2 to 23.1 dB with a rectangular window and 62.0 to 62.2 dB with a Hann window, not
+       the review's 11.8 and 42.9 dB, which still leaves both below the row.
    * - R5
      - With the comparator's 8 mV sigma limit (24 mV at 3 sigma), rounding and input motion
        take the input to 0.82 of the half-width and a one-LSB SAR error takes x1 to 0.60 V.
@@ -107,8 +109,9 @@ figures are from that converter's first CI run.
      - The noise budget carries the term. The model runs the agreement inputs with its noise
        off and prints the noisy figure beside them.
      - The model's parameter file holds the frozen error from .noise at each corner and
-       sample (74.9 uV at tt), and the convert bench prints model_delta_lsb with the noise
-       off and model_delta_noisy_lsb beside it.
+       sample, and the convert bench prints model_delta_lsb with the noise
+       off and model_delta_noisy_lsb beside it (74.9 uV, 3 and 3 LSB at tt in the CI run of
+       commit 73d1e51).
    * - R9
      - The summing node holds Cint1 and its parasitic through phi1 and the DAC joins it in
        phi2, so charge balance gives a leak of Cdac/(A1 Cint1) = 1.5/A1, not the gain
@@ -128,7 +131,8 @@ area in um2). The combined models that signoff loads give 0.47 % over the same r
 unit, and the specification asks for the mismatch of the kit's models. The datasheet names
 the model that the mismatch comes from. Under the older model the SNDR row would fail, and
 element shuffling in the coarse DAC would be the answer. The model's records outside CI
-confirm it: five draws of the older model's unit mismatch gave 65.7 to 76.2 dB at tt.
+confirm it: five draws of the older model's unit mismatch gave 65.7 to 76.2 dB at tt
+(make records on commit 73d1e51).
 
 The review also found one point sound without a failing case. Seven met2 tracks a channel
 suffice, because no channel borders more than five groups, and the drawn DAC gives every

@@ -191,7 +191,9 @@ CI over its 30-minute aim
    of about 2.5 minutes each, block simulations included), the model's block simulations in
    the convert bench, the controller's benches, the flow (7.7 minutes on 2 cores) and two
    more planted faults (8.3 minutes for all three), the CI run of commit 73d1e51 took
-   50 min 36 s, with the narzoom configuration's rows at 39 minutes.
+   50 min 36 s, with the narzoom configuration's rows at 39 minutes. There the flow bench
+   took 7.7 minutes against the 8-minute time-out set from its 5.1 minutes alone, so its
+   time-out is now 12 minutes.
 
 reltol = 3e-3 flipped the decision latch
    reltol = 3e-3 halved the timepoints (25,387 for the edge conversion, 371 s), but in one
@@ -297,7 +299,8 @@ First sine record read 34 dB
    The model holds x1 and x2 to the swing that the ota benches measure. The first swing
    figure drove the open copy 25 mV either way, but that copy closes on itself through
    1 Gohm at DC, so its output followed the drive and read 50 mV. Held there, x1 lost the
-   loop and the sine bench at tt read 34.1 dB. The benches now ask the open copy for 1.6 V
+   loop and the sine bench read 34.1 dB (``signoff sim`` of the sine bench at tt on the
+   working tree before commit 73d1e51, as are the other figures of this note and the next). The benches now ask the open copy for 1.6 V
    of differential output either way and read where it stops (1.59 V for OTA1 at tt), and
    the sine read 69.0 dB.
 
@@ -314,24 +317,43 @@ Frozen auto-zero noise read 208 uV
 Model DC runs took each input one conversion late
    The model's testbench moved to the next DC input when it saw valid at a rising edge,
    which comes after the DAC has sampled cycle 0, so the SAR pass converted the previous
-   input and the fine pass the new one, and five of six codes were wrong. The testbench now
+   input and the fine pass the new one, and five of six codes were wrong (a scratch run of
+   six DC inputs with ideal parameters, before commit 73d1e51). The testbench now
    records the result and moves to the next input at the falling edge of cycle 0, where
    valid and dout are already up, ahead of the sampling edge.
 
 Logic fault not credited against the controller bench
-   The planted window-clamp fault raised the controller bench's failed checks from 1 to 8,
-   but signoff credits a fault only against a row that passes without it, and the
+   The planted window-clamp fault raised the controller bench's failed checks from 1 to 8 (a
+   scratch ``signoff run --only faults`` before commit 73d1e51), but signoff credits a fault
+   only against a row that passes without it, and the
    logic_bench row carries the over_range miss at exactly -1.2 V. The bench now prints the
    failed checks of each case as well, and the project's row logic_window holds the
    sar_codes case, which checks the SAR code and the window levels at 128 inputs, to zero.
-   The fault is caught there.
+   The fault is caught there, with 3 failed checks in the CI run of commit 73d1e51.
+
+Parameter script found no second integrator
+   The parameter script first looked for integrator 2's summing nodes inside its core, but
+   the wrapper joins the core's gp and gn itself, so they carry the wrapper's names, and the
+   first sine run stopped with "cint2_p is 0". The script now names them at the wrapper.
+
+Reset test miscounted valid pulses
+   The reset testbench sampled valid at the rising edge, where it races the controller's own
+   update, and counted pulses that were not there. It counts valid at the falling edge.
+
+FFT known answers move with the sine's phase
+   The quantiser's own noise inside a spur's window-wide group moves the quantised -90 dBc
+   spur case between 89.28 and 90.56 dB over 60 sine phases, and 8 of them fall outside
+   90 +- 0.5 dB. The 144 uV noise case reads 71.58 to 72.24 dB over 50 noise seeds, 5 of them
+   outside 71.9 +- 0.3 dB (scratch scans outside the project). Both tests fix the phase at
+   1 rad and the seed at 1, and an unquantised spur reads 90.000 dB at, a quarter and half a
+   bin off a bin centre, so the method itself is held to 0.01 dB.
 
 Controller flow
 ---------------
 
 Hold missed on the reset after the clock tree
-   Right after the tree, two endpoints missed hold, the worst by 0.456 ns on the reset pin of
-   the release synchroniser, because rst_n has a minimum input delay of zero from the mean
+   In the first flow run (scratch, before commit 73d1e51), two endpoints missed hold right
+   after the tree, the worst by 0.456 ns on the reset pin of the release synchroniser, because rst_n has a minimum input delay of zero from the mean
    clock arrival. The flow skips its own repair after the tree, as the sign-off notes advise,
    and flow/post_cts.tcl reads the SDC again and repairs timing, which added one hold buffer.
 

@@ -25,29 +25,40 @@ def add_text(path, key, text):
         handle.write(data[:header_end] + chunk + data[header_end:])
 
 
-def main():
-    gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", "dac.gds")
-    png = sys.argv[2] if len(sys.argv) > 2 else os.path.join("doc", "dac_layout.png")
+def render(gds, png, properties, width, height, margin, script, note, layers=None):
+    """Render a GDS to PNG with a layer-properties file, showing only the given (layer, datatype) pairs"""
     if not os.path.exists(gds):
-        raise SystemExit(f"picture.py: no layout {gds}; run make gds first")
+        raise SystemExit(f"{script}: no layout {gds}")
 
     # Load the layout with the kit's colours
-    print(f"picture.py: reading {gds}")
+    print(f"{script}: reading {gds}")
     view = lay.LayoutView()
     view.load_layout(gds, True)
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
     if os.path.exists(properties):
         view.load_layer_props(properties)
     view.max_hier()
+    if layers is not None:
+        layer = view.begin_layers()
+        while not layer.at_end():
+            node = layer.current()
+            node.visible = (node.source_layer, node.source_datatype) in layers
+            layer.next()
     view.set_config("text-visible", "false")
     view.set_config("background-color", "#ffffff")
-    box = view.cellview(0).cell.dbbox().enlarged(4.0, 4.0)
+    box = view.cellview(0).cell.dbbox().enlarged(margin, margin)
 
     # Render and mark the file
-    view.save_image_with_options(png, WIDTH, HEIGHT, 0, 1, 0, box, False)
-    add_text(png, "Software", "KLayout, driven by layout/picture.py")
-    add_text(png, "Description", NOTE)
-    print(f"picture.py: wrote {png}, {os.path.getsize(png) // 1024} kB. {NOTE}")
+    view.save_image_with_options(png, width, height, 0, 1, 0, box, False)
+    add_text(png, "Software", f"KLayout, driven by layout/{script}")
+    add_text(png, "Description", note)
+    print(f"{script}: wrote {png}, {os.path.getsize(png) // 1024} kB. {note}")
+
+
+def main():
+    gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", "dac.gds")
+    png = sys.argv[2] if len(sys.argv) > 2 else os.path.join("doc", "dac_layout.png")
+    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    render(gds, png, properties, WIDTH, HEIGHT, 4.0, "picture.py", NOTE)
 
 
 if __name__ == "__main__":

@@ -171,21 +171,14 @@ module narzoom_model (
     normal = $itor($dist_normal(seed, 0, 1000000)) / 1.0e6;
   endfunction
 
-  // Return the bottom-plate voltage of a group for a level code, per side
-  // The P side of a selected group goes to vrefp and its N side to vrefn. In the SAR pass
+  // Return the bottom-plate voltage of a group for a level code, on one side
+  // A selected group goes to vrefp on the P side and to vrefn on the N side. In the SAR pass
   // the extra unit is parked at vcm.
-  function automatic real bottom_p(input logic [6:0] code, input int g, input bit search);
+  function automatic real bottom(input logic [6:0] code, input int g, input bit search, input bit p_side);
     if (search && g == EXTRA)
-      bottom_p = vcm;
+      bottom = vcm;
     else
-      bottom_p = code[g] ? vrefp : vrefn;
-  endfunction
-
-  function automatic real bottom_n(input logic [6:0] code, input int g, input bit search);
-    if (search && g == EXTRA)
-      bottom_n = vcm;
-    else
-      bottom_n = code[g] ? vrefn : vrefp;
+      bottom = (code[g] == p_side) ? vrefp : vrefn;
   endfunction
 
   // Return the charge difference that a level draws from inputs held on the bottom plates
@@ -194,8 +187,8 @@ module narzoom_model (
     charge_p = 0.0;
     charge_n = 0.0;
     for (int g = 0; g < GROUPS; g++) begin
-      charge_p += dac_p[g] * (vcm + held / 2.0 - bottom_p(code, g, search));
-      charge_n += dac_n[g] * (vcm - held / 2.0 - bottom_n(code, g, search));
+      charge_p += dac_p[g] * (vcm + held / 2.0 - bottom(code, g, search, 1'b1));
+      charge_n += dac_n[g] * (vcm - held / 2.0 - bottom(code, g, search, 1'b0));
     end
     level_charge = charge_p - charge_n;
   endfunction

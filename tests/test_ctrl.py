@@ -1,5 +1,4 @@
 """Controller testbench, loop constants and d_cosim build."""
-import importlib.util
 import pathlib
 import shutil
 import subprocess
@@ -10,8 +9,10 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
 import ctrl_log  # noqa: E402
 import logic  # noqa: E402
+import loop_constants  # noqa: E402
 import reset  # noqa: E402
 
 RTL = ROOT / "rtl"
@@ -25,13 +26,6 @@ parse_log = ctrl_log.parse_log
 KNOWN_MISSES = {
     "over_range": "reads 1 at exactly -1.2 V, where the ideal code is 0",
 }
-
-
-def load_loop_constants():
-    spec = importlib.util.spec_from_file_location("loop_constants", ROOT / "tools" / "loop_constants.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def run(command, cwd):
@@ -155,12 +149,12 @@ def test_reset_sees_a_missing_reset(tmp_path, line):
 
 # Loop constants
 def test_loop_header_is_current():
-    loop = load_loop_constants()
+    loop = loop_constants
     assert (RTL / "narzoom_loop.svh").read_text() == loop.render(loop.derive())
 
 
 def test_loop_fine_code_tracks_the_input():
-    loop = load_loop_constants()
+    loop = loop_constants
     figures = loop.derive()
     inputs = np.array([-0.5, 0.0, 0.5, 0.7])
     count, _, _ = loop.run_loop(inputs)
@@ -169,7 +163,7 @@ def test_loop_fine_code_tracks_the_input():
 
 
 def test_loop_figures_are_in_range():
-    figures = load_loop_constants().derive()
+    figures = loop_constants.derive()
     assert 170 < figures["d0"] < 185
     assert 3700 < figures["dspan"] < 3780
     assert figures["code_error"] <= 1.5
@@ -177,7 +171,7 @@ def test_loop_figures_are_in_range():
 
 
 def test_fit_line_known_answer():
-    loop = load_loop_constants()
+    loop = loop_constants
     inputs = np.linspace(-0.75, 0.75, 7)
     d0, dspan = loop.fit_line(inputs, 100 + 50 * (inputs + 1))
     assert d0 == pytest.approx(100) and dspan == pytest.approx(100)
@@ -186,7 +180,7 @@ def test_fit_line_known_answer():
 
 
 def test_scale_constants_known_answer():
-    loop = load_loop_constants()
+    loop = loop_constants
     mult, offset = loop.scale_constants(0.0, 2048.0)
     assert (mult, offset) == (2**loop.SHIFT, -(2 ** (loop.SHIFT - 1)))
     assert list(loop.fine_code([0, 1, 1000, 2047, 3000], mult, offset)) == [0, 1, 1000, 2047, 2047]
@@ -263,7 +257,7 @@ def test_cosim_conversion(tmp_path):
     sar_bits = [read("test_out", start + c + 0.75) for c in range(1, 7)]
     assert sar_bits == [1, 0, 1, 0, 1, 0]
     assert (word("l", 7, start + 7.5), word("h", 7, start + 7.5)) == (41, 45)
-    loop = load_loop_constants()
+    loop = loop_constants
     figures = loop.derive()
     fine = int(loop.fine_code(2025, figures["mult"], figures["offset"]))
     assert word("d", 15, start + 98.5) == 41 * 512 + fine

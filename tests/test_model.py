@@ -7,9 +7,13 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+import convert  # noqa: E402
+import loop_constants  # noqa: E402
 import measure  # noqa: E402
 import model_params  # noqa: E402
 import model_run  # noqa: E402
+import records  # noqa: E402
 import sine  # noqa: E402
 
 IDEAL = ROOT / "tests" / "cases" / "model_ideal.params"
@@ -52,23 +56,9 @@ def test_parameter_file_reads_back(tmp_path):
 
 def normalised_loop(u, feedback):
     """Fine result of the ideal second-order loop with the second integrator's feedback given."""
-    x1 = x2 = acc1 = acc2 = 0.0
-    for _ in range(90):
-        v = 1.0 if x2 >= 0 else -1.0
-        acc1 += v > 0
-        acc2 += acc1
-        x1, x2 = x1 + u - v, x2 + x1 - feedback * v
-    loop = load_loop_constants()
-    figures = loop.derive()
-    return int(loop.fine_code(int(acc2), figures["mult"], figures["offset"]))
-
-
-def load_loop_constants():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("loop_constants", ROOT / "tools" / "loop_constants.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    count, _, _ = loop_constants.run_loop([u], feedback)
+    figures = loop_constants.derive()
+    return int(loop_constants.fine_code(count, figures["mult"], figures["offset"])[0])
 
 
 def test_feedback_capacitor_moves_the_fine_result(tmp_path):
@@ -137,17 +127,23 @@ def test_missing_parameter_file_fails(tmp_path):
 
 
 # Finite-gain integrator against its closed form
-@pytest.mark.parametrize("gain", [100.0, 1000.0])
-def test_finite_gain_integrator(tmp_path, gain):
-    # x1 after n steps of a constant charge is (1 - e) d (1 - (1 - l)^n) / l, with the leak
-    # l = Cdac/(A Cint) = 1.5/A and the gain error e = (Cdac + Cint)/(A Cint) = 2.5/A.
-    binary = tmp_path / "obj" / "Vtb_integrator"
+@pytest.fixture(scope="module")
+def integrator_bench(tmp_path_factory):
+    """The integrator testbench, built once for every gain."""
+    folder = tmp_path_factory.mktemp("integrator")
     command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "--build-jobs", "1",
-               "-Wno-fatal", "--top-module", "tb_integrator", "--Mdir", str(tmp_path / "obj"),
+               "-Wno-fatal", "--top-module", "tb_integrator", "--Mdir", str(folder / "obj"),
                str(ROOT / "tests" / "model" / "tb_integrator.sv"), str(ROOT / "model" / "narzoom_model.sv")]
     print("building the integrator testbench", flush=True)
     subprocess.run(command, check=True, capture_output=True)
-    log = subprocess.run([str(binary), f"+gain={gain}"], check=True, capture_output=True, text=True).stdout
+    return folder / "obj" / "Vtb_integrator"
+
+
+@pytest.mark.parametrize("gain", [100.0, 1000.0])
+def test_finite_gain_integrator(integrator_bench, gain):
+    # x1 after n steps of a constant charge is (1 - e) d (1 - (1 - l)^n) / l, with the leak
+    # l = Cdac/(A Cint) = 1.5/A and the gain error e = (Cdac + Cint)/(A Cint) = 2.5/A.
+    log = subprocess.run([str(integrator_bench), f"+gain={gain}"], check=True, capture_output=True, text=True).stdout
     steps = [float(line.split()[2]) for line in log.splitlines() if line.startswith("STEP")]
     assert len(steps) == 40
 
@@ -232,7 +228,6 @@ def ramp_rows(codes):
 
 
 def test_linearity_of_a_perfect_ramp():
-    import records
     rows = ramp_rows([code for code in range(2000, 5000) for _ in range(8)])
     dnl, inl, missing, low, high, _, _ = records.linearity(rows)
     assert (dnl, missing, low, high) == (pytest.approx(0.0), 0, 2001, 4998)
@@ -240,7 +235,6 @@ def test_linearity_of_a_perfect_ramp():
 
 
 def test_linearity_finds_a_missing_and_a_wide_code():
-    import records
     codes = [code for code in range(2000, 5000) for _ in range(8) if code != 3000]
     codes += [3500] * 8
     dnl, _, missing, *_ = records.linearity(ramp_rows(codes))
@@ -249,6 +243,27 @@ def test_linearity_finds_a_missing_and_a_wide_code():
 
 
 def test_linearity_needs_a_long_ramp():
-    import records
     with pytest.raises(measure.MeasureError):
         records.linearity(ramp_rows(list(range(100, 600))))
+
+
+# Over-range faults of the convert bench's model run
+OVER_RANGE_CODES = [0, 0, 0, 135, 32633, 32767, 32767, 32767]
+
+
+def test_over_range_clean_run():
+    assert convert.over_range_faults(convert.OVER_RANGE, OVER_RANGE_CODES) == []
+
+
+@pytest.mark.parametrize("index, code, words", [
+    (3, 0, None), (4, 100, "wrapped"), (6, 32700, "not on the rail"), (1, 5, "not on the rail"),
+    (5, 32600, "falls"), (2, 140, "falls")])
+def test_over_range_faults_are_found(index, code, words):
+    codes = list(OVER_RANGE_CODES)
+    codes[index] = code
+    faults = convert.over_range_faults(convert.OVER_RANGE, codes)
+    print(f"code {code} at {convert.OVER_RANGE[index]} V: {faults}")
+    if words is None:
+        assert faults == []
+    else:
+        assert faults and any(words in fault for fault in faults)

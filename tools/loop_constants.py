@@ -13,8 +13,11 @@ FINE_FULL_SCALE = 2048
 HEADER = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "narzoom_loop.svh"
 
 
-def run_loop(u):
-    """Return the decimated count D and the peak |x1|, |x2| for each input u."""
+def run_loop(u, feedback=4.0):
+    """Return the decimated count D and the peak |x1|, |x2| for each input u.
+
+    feedback is the second integrator's normalised feedback, 4 in the design.
+    """
     u = np.asarray(u, dtype=float)
     x1 = np.zeros_like(u)
     x2 = np.zeros_like(u)
@@ -26,7 +29,7 @@ def run_loop(u):
         v = np.where(x2 >= 0, 1.0, -1.0)
         acc1 += v > 0
         acc2 += acc1
-        x1, x2 = x1 + u - v, x2 + x1 - 4 * v
+        x1, x2 = x1 + u - v, x2 + x1 - feedback * v
         peak1 = np.maximum(peak1, np.abs(x1))
         peak2 = np.maximum(peak2, np.abs(x2))
     return acc2, peak1, peak2

@@ -199,6 +199,28 @@ module tb_narzoom_ctrl;
                             $realtime / 1000.0, samp, sar, fine, az, lo, hi, dout, valid, test_out));
     end
 
+  // Check the outputs against their reset values
+  task automatic check_reset_outputs(input string when);
+    check({samp, sar, fine, az, valid, test_out} === 6'b000100 && lo === 7'd0 && hi === 7'd0
+          && dout === 15'd0, $sformatf("outputs not at reset values %s", when));
+  endtask
+
+  // Check a code within 3 LSB of ideal, and a SAR code against its ideal
+  task automatic check_code(input int code, input real volts, input string when);
+    string where;
+    where = "";
+    if (when != "")
+      where = {" ", when};
+    check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
+          $sformatf("code %0d at %.4f V%s, ideal %0d", code, volts, where, ideal_code(volts)));
+  endtask
+
+  task automatic check_sar(input int sar_code, input real volts, input string when);
+    check(sar_code == ideal_sar(coarse_position(volts)),
+          $sformatf("SAR code %0d at %.4f V %s, expected %0d",
+                    sar_code, volts, when, ideal_sar(coarse_position(volts))));
+  endtask
+
   // Step to just after the next rising edge
   task automatic next_edge();
     @(posedge clk);
@@ -302,8 +324,7 @@ module tb_narzoom_ctrl;
     #(0.6 * 2.0 * HALF_PERIOD);
     rst_n = 1'b0;
     #(SETTLE);
-    check({samp, sar, fine, az, valid, test_out} === 6'b000100 && lo === 7'd0 && hi === 7'd0
-          && dout === 15'd0, "outputs not at reset values just after rst_n fell");
+    check_reset_outputs("just after rst_n fell");
     repeat (2) @(posedge clk);
 
     #(0.81 * 2.0 * HALF_PERIOD);
@@ -369,8 +390,7 @@ module tb_narzoom_ctrl;
       if (volts > 1.1)
         volts = 1.1;
       convert(volts, code, sar_code, low_level, high_level);
-      check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
-            $sformatf("code %0d at %.4f V, ideal %0d", code, volts, ideal_code(volts)));
+      check_code(code, volts, "");
       if (code - ideal_code(volts) > worst)
         worst = code - ideal_code(volts);
       if (ideal_code(volts) - code > worst)
@@ -461,9 +481,7 @@ module tb_narzoom_ctrl;
       for (int i = 0; i < 12; i++) begin
         volts = -1.05 + i * 0.19;
         convert(volts, code, sar_code, low_level, high_level);
-        check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
-              $sformatf("code %0d at %.4f V with %.2f LSB SAR offset, ideal %0d",
-                        code, volts, model.offset_sar / COARSE_LSB, ideal_code(volts)));
+        check_code(code, volts, $sformatf("with %.2f LSB SAR offset", model.offset_sar / COARSE_LSB));
       end
     end
     model.offset_sar = 0.0;
@@ -503,8 +521,7 @@ module tb_narzoom_ctrl;
     #(0.29 * 2.0 * HALF_PERIOD);
     rst_n = 1'b0;
     #(SETTLE);
-    check({samp, sar, fine, az, valid, test_out} === 6'b000100 && lo === 7'd0 && hi === 7'd0
-          && dout === 15'd0, "outputs not at reset values just after rst_n fell in the fine pass");
+    check_reset_outputs("just after rst_n fell in the fine pass");
     repeat (4) @(posedge clk);
 
     // Release off the edge and convert another input
@@ -512,11 +529,8 @@ module tb_narzoom_ctrl;
     rst_n = 1'b1;
     volts = 0.3517;
     convert(volts, code, sar_code, low_level, high_level);
-    check(sar_code == ideal_sar(coarse_position(volts)),
-          $sformatf("SAR code %0d at %.4f V after reset, expected %0d",
-                    sar_code, volts, ideal_sar(coarse_position(volts))));
-    check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
-          $sformatf("code %0d at %.4f V after reset, ideal %0d", code, volts, ideal_code(volts)));
+    check_sar(sar_code, volts, "after reset");
+    check_code(code, volts, "after reset");
 
     // Cut the next one in the SAR pass and convert again
     repeat (3) @(posedge clk);
@@ -527,12 +541,8 @@ module tb_narzoom_ctrl;
     rst_n = 1'b1;
     volts = -1.0443;
     convert(volts, code, sar_code, low_level, high_level);
-    check(sar_code == ideal_sar(coarse_position(volts)),
-          $sformatf("SAR code %0d at %.4f V after a reset in the SAR pass, expected %0d",
-                    sar_code, volts, ideal_sar(coarse_position(volts))));
-    check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
-          $sformatf("code %0d at %.4f V after a reset in the SAR pass, ideal %0d",
-                    code, volts, ideal_code(volts)));
+    check_sar(sar_code, volts, "after a reset in the SAR pass");
+    check_code(code, volts, "after a reset in the SAR pass");
     end_case();
   endtask
 
@@ -565,22 +575,17 @@ module tb_narzoom_ctrl;
     #(0.5 * 2.0 * HALF_PERIOD);
     test_mode = 1'b0;
     read_valid(code);
-    check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
-          $sformatf("code %0d at %.4f V with test_mode toggled, ideal %0d", code, volts, ideal_code(volts)));
+    check_code(code, volts, "with test_mode toggled");
 
     // Convert without test mode, then with it
     volts = -0.2969;
     convert(volts, code, sar_code, low_level, high_level);
-    check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
-          $sformatf("code %0d at %.4f V without test mode, ideal %0d", code, volts, ideal_code(volts)));
+    check_code(code, volts, "without test mode");
     test_mode = 1'b1;
     volts = 0.5704;
     convert(volts, code, sar_code, low_level, high_level);
-    check(sar_code == ideal_sar(coarse_position(volts)),
-          $sformatf("SAR code %0d at %.4f V after the toggles, expected %0d",
-                    sar_code, volts, ideal_sar(coarse_position(volts))));
-    check(code - ideal_code(volts) <= 3 && ideal_code(volts) - code <= 3,
-          $sformatf("code %0d at %.4f V after the toggles, ideal %0d", code, volts, ideal_code(volts)));
+    check_sar(sar_code, volts, "after the toggles");
+    check_code(code, volts, "after the toggles");
     check(test_out_leaks == leaks,
           $sformatf("test_out high %0d times without test mode", test_out_leaks - leaks));
     end_case();

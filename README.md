@@ -18,7 +18,7 @@ Build everything, then convert an input on the real-number model with ideal para
     make
     make convert VIN=0.25
 
-`make convert VIN="0.25 -0.8" PARAMS=file` converts several inputs, with a parameter file that a sine or convert bench wrote from its block simulations. The same conversion on transistors, with the drawn DAC extracted, takes 15 to 25 minutes and prints `code_1` beside `ideal_1`:
+`make convert VIN="0.25 -0.8" PARAMS=file` converts several inputs, with a parameter file that a sine or convert bench wrote from its block simulations. One conversion on transistors, with the drawn DAC extracted, prints `code_1` beside `ideal_1`. The edge bench took 22 to 25 minutes of wall time at each corner in the CI run of commit 73d1e51:
 
     signoff sim signoff/narzoom.toml edge --corner tt
 
