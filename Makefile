@@ -17,7 +17,7 @@ build/gmid/nfet_01v8.csv: tools/gmid.py
 
 # controller for d_cosim
 # ngspice's shim shifts a 32-bit int for each port bit, which breaks bits 31 and up of the
-# 35-bit output vector, so the build uses a copy of the shim with 64-bit shifts.
+# 36-bit output vector, so the build uses a copy of the shim with 64-bit shifts.
 cosim: build/cosim/narzoom_cosim.so
 
 build/cosim/narzoom_cosim.so: rtl/narzoom_cosim.v rtl/narzoom_ctrl.sv rtl/narzoom_loop.svh
@@ -87,11 +87,11 @@ VIN ?= 0.0
 convert: model
 	@$(PYTHON) benches/quick_convert.py $(VIN) $(if $(PARAMS),--params $(PARAMS))
 
-# long model records and the transistor conversion at +1.19 V, outside CI
+# long model records, the transistor conversion at +1.19 V and the edge input unchopped, outside CI
 # RECORDS_FLAGS passes more options to signoff sim, such as --corner tt or --out.
 .PHONY: records
 records: cosim model gds
-	signoff sim records/narzoom_records.toml records over_range $(RECORDS_FLAGS)
+	signoff sim records/narzoom_records.toml records over_range unchopped $(RECORDS_FLAGS)
 
 # block benches at the crossings of the supply, temperature and passive ranges, outside CI
 # CROSSINGS_FLAGS passes more options to signoff sim, such as -j 2 or --out.

@@ -3,7 +3,7 @@ import re
 
 CASES = [
     "helpers", "reset_release", "vin_zero", "sar_codes", "dc_accuracy", "over_range",
-    "steady_valid", "sar_offset", "reset_mid_conversion", "test_mode_toggle",
+    "steady_valid", "sar_offset", "reset_mid_conversion", "test_mode_toggle", "chop",
 ]
 
 CASE_LINE = re.compile(r"CASE (\w+) (PASS|FAIL) \((\d+) checks, (\d+) failed\)")

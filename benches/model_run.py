@@ -55,13 +55,13 @@ def run(folder, name, parameters, expected, options):
     return read_codes(output, expected)
 
 
-def dc(folder, name, parameters, inputs, noise):
+def dc(folder, name, parameters, inputs, noise, extra=()):
     """One conversion of each DC input."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.inputs").write_text("".join(f"{vin:.9f}\n" for vin in inputs))
     return run(folder, name, parameters, len(inputs),
-               ["mode=dc", f"inputs={folder / (name + '.inputs')}", f"noise={int(noise)}"])
+               ["mode=dc", f"inputs={folder / (name + '.inputs')}", f"noise={int(noise)}", *extra])
 
 
 def sine(folder, name, parameters, conversions=SINE_CONVERSIONS, noise=True, extra=()):

@@ -35,6 +35,10 @@ def main():
     print(f"sndr_db = {result.sndr_db:.3f}")
     print(f"sfdr_db = {result.sfdr_db:.3f}")
 
+    # Repeat the record with the chopper held in its + state
+    unchopped = model_run.sine(folder, "sine_unchopped", path, extra=["chop_en=0"])
+    print(f"sndr_unchopped_db = {model_run.tone(unchopped).sndr_db:.3f}")
+
     # Window position over the record, noise off so that only the offset moves k
     quiet = model_run.sine(folder, "sine_quiet", path, noise=False)
     print(f"window_position_lsb = {window_position(quiet, parameters['offset_sar']):.4f}")

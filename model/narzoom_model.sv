@@ -9,6 +9,7 @@ module narzoom_model (
   input  logic       az,
   input  logic [6:0] lo,
   input  logic [6:0] hi,
+  input  logic       chop,
   output logic       dec
 );
 
@@ -231,9 +232,11 @@ module narzoom_model (
       dec = top + comparator_offset(1'b1) + decision_noise() > 0.0;
 
     end else if (fine) begin
-      // Input, frozen auto-zero error and sampled noise enter as charge on the DAC.
+      // Input, frozen auto-zero error and sampled noise enter as charge on the DAC. The chopper
+      // reverses OTA1 together with its stored correction, so the frozen error takes the chop sign.
       charge = level_charge(dec ? hi : lo, vin_sampled, 1'b0)
-               + (dac_total_p + dac_total_n) / 2.0 * (frozen + (noise_on ? ota_noise * normal() : 0.0));
+               + (dac_total_p + dac_total_n) / 2.0
+                 * ((chop ? -frozen : frozen) + (noise_on ? ota_noise * normal() : 0.0));
       x1_before = x1;
       x1 = (1.0 - leak1) * x1 + (1.0 - error1) * charge / ((cint1_p + cint1_n) / 2.0);
       if (x1 > swing1 || x1 < -swing1)

@@ -10,16 +10,17 @@ module narzoom_run;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
-  logic        dec, samp, sar, fine, az, valid, test_out;
+  logic        chop_en = 1'b1;
+  logic        dec, samp, sar, fine, az, valid, test_out, chop;
   logic [6:0]  lo, hi;
   logic [14:0] dout;
 
   narzoom_ctrl ctrl (
-    .clk, .rst_n, .test_mode(1'b0), .dec, .samp, .sar, .fine, .az,
-    .lo, .hi, .dout, .valid, .test_out
+    .clk, .rst_n, .test_mode(1'b0), .dec, .chop_en, .samp, .sar, .fine, .az,
+    .lo, .hi, .dout, .valid, .test_out, .chop
   );
 
-  narzoom_model model (.clk, .sar, .fine, .az, .lo, .hi, .dec);
+  narzoom_model model (.clk, .sar, .fine, .az, .lo, .hi, .chop, .dec);
 
   always #(HALF_PERIOD) clk = ~clk;
 
@@ -36,6 +37,7 @@ module narzoom_run;
   real   offset_mv = 0.0;
   int    conversions = 1;
   int    noise = 1;
+  int    chop_on = 1;
   int    seed = 0;
   real   dc_inputs [$];
 
@@ -64,6 +66,8 @@ module narzoom_run;
     void'($value$plusargs("conversions=%d", conversions));
     void'($value$plusargs("noise=%d", noise));
     model.noise_on = noise != 0;
+    void'($value$plusargs("chop_en=%d", chop_on));
+    chop_en = chop_on != 0;
     if ($value$plusargs("seed=%d", seed))
       model.seed = seed;
     if ($value$plusargs("offset_mv=%f", offset_mv)) begin

@@ -1,10 +1,10 @@
 // narzoom controller for d_cosim
 
 // d_cosim maps the first node of a vector to its highest bit, so a deck lists
-// the inputs from dec down to clk and the outputs from test_out down to samp.
+// the inputs from chop_en down to clk and the outputs from chop down to samp.
 module narzoom_cosim (
-  input  wire [3:0]  in,
-  output wire [34:0] out
+  input  wire [4:0]  in,
+  output wire [35:0] out
 );
 
   narzoom_ctrl ctrl (
@@ -12,6 +12,7 @@ module narzoom_cosim (
     .rst_n     (in[1]),
     .test_mode (in[2]),
     .dec       (in[3]),
+    .chop_en   (in[4]),
     .samp      (out[0]),
     .sar       (out[1]),
     .fine      (out[2]),
@@ -20,7 +21,8 @@ module narzoom_cosim (
     .hi        (out[17:11]),
     .dout      (out[32:18]),
     .valid     (out[33]),
-    .test_out  (out[34])
+    .test_out  (out[34]),
+    .chop      (out[35])
   );
 
 endmodule

@@ -5,6 +5,7 @@ module narzoom_ctrl (
   input  logic        rst_n,
   input  logic        test_mode,
   input  logic        dec,
+  input  logic        chop_en,
   output logic        samp,
   output logic        sar,
   output logic        fine,
@@ -13,7 +14,8 @@ module narzoom_ctrl (
   output logic [6:0]  hi,
   output logic [14:0] dout,
   output logic        valid,
-  output logic        test_out
+  output logic        test_out,
+  output logic        chop
 );
 
   `include "narzoom_loop.svh"
@@ -116,6 +118,13 @@ module narzoom_ctrl (
   // and the fine bitstream in cycles 8..97, and it is low otherwise.
   assign test_out = test_mode & dec & window;
 
+  // Chop + - - + from the first fine cycle
+  // Fine cycle j = cycle - 8 keeps the two low bits of cycle, so the crossed cycles
+  // (j mod 4 of 1 or 2) are those whose two low bits differ.
+  logic next_chop;
+
+  assign next_chop = chop_en && (next_cycle >= 7'd8) && (next_cycle[1] ^ next_cycle[0]);
+
   // Register the state and outputs
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) begin
@@ -133,6 +142,7 @@ module narzoom_ctrl (
       hi     <= 7'd0;
       dout   <= 15'd0;
       valid  <= 1'b0;
+      chop   <= 1'b0;
     end else begin
       cycle  <= next_cycle;
       code   <= next_code;
@@ -145,6 +155,7 @@ module narzoom_ctrl (
       lo     <= next_lo;
       hi     <= next_hi;
       valid  <= cycle == LAST_CYCLE;
+      chop   <= next_chop;
 
       if (next_cycle == 7'd0) begin
         acc1 <= 7'd0;

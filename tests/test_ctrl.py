@@ -114,7 +114,7 @@ def test_parse_log_reports_a_failed_case():
     GOOD_LOG.replace("failed=0 checks", "failed=1 checks"),
     GOOD_LOG + "\nCASE helpers PASS (10 checks, 0 failed)",
     GOOD_LOG.replace("unknown_outputs=0", "unknown_outputs=?"),
-    GOOD_LOG.replace("checks=100", "checks=99"),
+    GOOD_LOG.replace(f"checks={10 * len(CASES)}", f"checks={10 * len(CASES) - 1}"),
     "TIMEOUT after 40000 clock edges in case sar_offset\n" + GOOD_LOG,
 ], ids=["empty", "no_summary", "timeout", "missing_case", "pass_with_failures",
         "no_checks", "garbled_case", "summary_mismatch", "repeated_case", "garbled_summary",
@@ -127,7 +127,7 @@ def test_parse_log_rejects_a_bad_log(text):
 # Reset test
 RESET_LINES = [
     "samp   <= 1'b0;", "sar    <= 1'b0;", "fine   <= 1'b0;", "az     <= 1'b1;",
-    "lo     <= 7'd0;", "hi     <= 7'd0;", "dout   <= 15'd0;", "valid  <= 1'b0;",
+    "lo     <= 7'd0;", "hi     <= 7'd0;", "dout   <= 15'd0;", "valid  <= 1'b0;", "chop   <= 1'b0;",
 ]
 
 
@@ -198,9 +198,10 @@ vclk clk_source 0 pulse(0 1.8 0 20n 20n {{per/2-20n}} {{per}})
 rclk clk_source clk 1k
 vrst rst 0 pwl(0 0 {{2.25*per}} 0 {{2.25*per+20n}} 1.8)
 vtest tm 0 1.8
+vchop chop_en 0 1.8
 vdec dec 0 pulse(0 1.8 {{0.25*per}} 20n 20n {{per-20n}} {{2*per}})
-abits [clk rst tm dec] [clk_d rst_d tm_d dec_d] tobits
-actrl [dec_d tm_d rst_d clk_d] [{digital}] ctrl
+abits [clk rst tm dec chop_en] [clk_d rst_d tm_d dec_d chop_en_d] tobits
+actrl [chop_en_d dec_d tm_d rst_d clk_d] [{digital}] ctrl
 avolts [{digital}] [{analog}] tovolts
 .control
 set num_threads=1
@@ -210,7 +211,7 @@ wrdata {table} {analog}
 .endc
 .end
 """
-COSIM_OUTPUTS = (["test_out", "valid"] + [f"d{bit}" for bit in range(14, -1, -1)]
+COSIM_OUTPUTS = (["chop", "test_out", "valid"] + [f"d{bit}" for bit in range(14, -1, -1)]
                  + [f"h{bit}" for bit in range(6, -1, -1)] + [f"l{bit}" for bit in range(6, -1, -1)]
                  + ["az", "fine", "sar", "samp"])
 
@@ -252,6 +253,8 @@ def test_cosim_conversion(tmp_path):
     assert [read("fine", start + c + 0.5) for c in (7, 8, 97, 98)] == [0, 1, 1, 0]
     assert [read("az", start + c + 0.5) for c in (-1, 0, 1, 98)] == [1, 1, 0, 1]
     assert [c for c in range(-4, 100) if read("valid", start + c + 0.5)] == [98]
+    assert [c for c in range(-4, 100) if read("chop", start + c + 0.5)] == [
+        c for c in range(8, 98) if (c - 8) % 4 in (1, 2)]
 
     # dec is high at every odd edge: SAR code 101010, then D = 1 + 3 + ... + 89
     sar_bits = [read("test_out", start + c + 0.75) for c in range(1, 7)]

@@ -3,6 +3,7 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -17,6 +18,7 @@ import records  # noqa: E402
 import sine  # noqa: E402
 
 IDEAL = ROOT / "tests" / "cases" / "model_ideal.params"
+LSB = 2 * measure.FULL_SCALE / measure.CODES
 
 
 def built():
@@ -83,9 +85,10 @@ def test_noise_repeats_with_its_seed(tmp_path):
     inputs = [0.1234] * 6
     first = [row[1] for row in model_run.dc(tmp_path, "first", IDEAL, inputs, noise=True)]
     second = [row[1] for row in model_run.dc(tmp_path, "second", IDEAL, inputs, noise=True)]
-    noisy = with_changes(tmp_path, {"autozero_noise": 300e-6, "ota_noise": 100e-6})
+    # The chopper cancels the frozen error, so the OTA noise is raised until it moves the codes.
+    noisy = with_changes(tmp_path, {"autozero_noise": 300e-6, "ota_noise": 1e-3})
     spread = [row[1] for row in model_run.dc(tmp_path, "noisy", noisy, inputs, noise=True)]
-    changed = with_changes(tmp_path, {"autozero_noise": 300e-6, "ota_noise": 100e-6, "seed": 7})
+    changed = with_changes(tmp_path, {"autozero_noise": 300e-6, "ota_noise": 1e-3, "seed": 7})
     other = [row[1] for row in model_run.dc(tmp_path, "other", changed, inputs, noise=True)]
     print(f"quiet file {first}, noisy seed 1 {spread}, noisy seed 7 {other}")
     assert first == second and len(set(first)) == 1
@@ -102,6 +105,34 @@ def test_forced_offset_keeps_dc_codes(tmp_path):
         errors = [row[1] - measure.ideal_code(vin) for vin, row in zip(inputs, rows)]
         print(f"offset {offset} mV: errors {errors}")
         assert max(map(abs, errors)) <= 3
+
+
+# Chopped auto-zero error
+def test_chop_cancels_the_frozen_error(tmp_path):
+    built()
+    # A frozen error of 15 mV rms is 205 LSB rms, and with chop_en low it reaches the code one
+    # to one. With chop_en high + - - + cancels it, so that no code moves by more than one LSB
+    # and the codes follow the frozen error by less than 1/4005. Simple alternation leaves about
+    # 45/4005 of it (5 LSB at worst here), and the sequence one cycle late about 90/4005.
+    sigma = 15e-3
+    inputs = [-1.1 + 2.2 * (step + 0.37) / 60 for step in range(60)]
+    noisy = with_changes(tmp_path, {"autozero_noise": sigma})
+
+    def codes(name, noise, chop_en):
+        rows = model_run.dc(tmp_path, name, noisy, inputs, noise=noise, extra=[f"chop_en={chop_en}"])
+        return np.array([row[1] for row in rows])
+
+    quiet = codes("quiet", False, 1)
+    unchopped = codes("unchopped", True, 0) - quiet
+    chopped = codes("chopped", True, 1) - quiet
+    rms = np.sqrt(np.mean(unchopped.astype(float) ** 2))
+    slope = np.sum(chopped * unchopped) / np.sum(unchopped.astype(float) ** 2)
+    print(f"frozen error {sigma * 1e3:.0f} mV rms: unchopped {rms:.1f} LSB rms, chopped worst "
+          f"{np.abs(chopped).max()} LSB, chopped against unchopped {slope:.2e} (1/4005 = {1 / 4005:.2e})")
+    assert np.array_equal(quiet, codes("quiet_unchopped", False, 0))
+    assert rms == pytest.approx(sigma / LSB, rel=0.2)
+    assert np.abs(chopped).max() <= 1
+    assert abs(slope) < 1 / 4005
 
 
 def write_inputs(folder, inputs):

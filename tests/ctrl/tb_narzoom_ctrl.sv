@@ -26,17 +26,18 @@ module tb_narzoom_ctrl;
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        test_mode = 1'b1;
+  logic        chop_en = 1'b1;
   logic        dec;
-  logic        samp, sar, fine, az, valid, test_out;
+  logic        samp, sar, fine, az, valid, test_out, chop;
   logic [6:0]  lo, hi;
   logic [14:0] dout;
 
   narzoom_ctrl dut (
-    .clk, .rst_n, .test_mode, .dec, .samp, .sar, .fine, .az,
-    .lo, .hi, .dout, .valid, .test_out
+    .clk, .rst_n, .test_mode, .dec, .chop_en, .samp, .sar, .fine, .az,
+    .lo, .hi, .dout, .valid, .test_out, .chop
   );
 
-  narzoom_model model (.clk, .sar, .fine, .az, .lo, .hi, .dec);
+  narzoom_model model (.clk, .sar, .fine, .az, .lo, .hi, .chop, .dec);
 
   // Keep the model's noise off, even under a parameter file that sets noise. The checks expect
   // codes within a few LSB of the ideal and SAR codes of exactly floor(x - 1/2), and a noisy
@@ -123,6 +124,11 @@ module tb_narzoom_ctrl;
                                 / ((model.vrefp - model.vrefn) * model.dac_total_p));
   endfunction
 
+  // Return the chop state of a cycle, + - - + from the first fine cycle
+  function automatic bit crossed(input int cycle, input bit enabled);
+    crossed = enabled && cycle >= 8 && ((cycle - 8) % 4 == 1 || (cycle - 8) % 4 == 2);
+  endfunction
+
   function automatic int expected_code(input int count, input logic [6:0] low_level);
     real fine_real;
     int  fine_code;
@@ -154,15 +160,18 @@ module tb_narzoom_ctrl;
 
   // Check every output against the cycle just after each edge. The check runs
   // ahead of the cases' own reads, so its result counts in the case that ran the edge.
+  // chop_en is read at the edge itself, because the cases change it between edges.
   logic [14:0] held_dout = 15'd0;
 
   always @(posedge clk) begin
     int cycle;
     int conversion;
+    bit enabled;
+    enabled = chop_en;
     #(MONITOR_DELAY);
     if (!rst_n || edges < RELEASE_EDGES) begin
       check({samp, sar, fine, az, valid} === 5'b00010 && lo === 7'd0 && hi === 7'd0
-            && dout === 15'd0 && test_out === 1'b0,
+            && dout === 15'd0 && test_out === 1'b0 && chop === 1'b0,
             $sformatf("outputs not at reset values %0d edges after release", edges));
       held_dout = 15'd0;
     end else begin
@@ -179,6 +188,8 @@ module tb_narzoom_ctrl;
         check(lo === hi, $sformatf("lo and hi differ in SAR cycle %0d", cycle));
       check(test_out === (test_mode && dec && cycle != 0 && cycle != 7),
             $sformatf("test_out %b with dec %b in cycle %0d", test_out, dec, cycle));
+      check(chop === crossed(cycle, enabled),
+            $sformatf("chop %b in cycle %0d with chop_en %b", chop, cycle, enabled));
       held_dout = dout;
     end
   end
@@ -191,17 +202,17 @@ module tb_narzoom_ctrl;
     watch_unknown = 1'b1;
   end
 
-  always @(samp, sar, fine, az, lo, hi, dout, valid, test_out, clk)
+  always @(samp, sar, fine, az, lo, hi, dout, valid, test_out, chop, clk)
     // Icarus 13 takes a bare $isunknown() in an if as true, so test the reduction instead.
-    if (watch_unknown && (^{samp, sar, fine, az, lo, hi, dout, valid, test_out}) === 1'bx) begin
+    if (watch_unknown && (^{samp, sar, fine, az, lo, hi, dout, valid, test_out, chop}) === 1'bx) begin
       unknown_outputs++;
-      check(1'b0, $sformatf("unknown output at %.1f us: samp %b sar %b fine %b az %b lo %b hi %b dout %b valid %b test_out %b",
-                            $realtime / 1000.0, samp, sar, fine, az, lo, hi, dout, valid, test_out));
+      check(1'b0, $sformatf("unknown output at %.1f us: samp %b sar %b fine %b az %b lo %b hi %b dout %b valid %b test_out %b chop %b",
+                            $realtime / 1000.0, samp, sar, fine, az, lo, hi, dout, valid, test_out, chop));
     end
 
   // Check the outputs against their reset values
   task automatic check_reset_outputs(input string when);
-    check({samp, sar, fine, az, valid, test_out} === 6'b000100 && lo === 7'd0 && hi === 7'd0
+    check({samp, sar, fine, az, valid, test_out, chop} === 7'b0001000 && lo === 7'd0 && hi === 7'd0
           && dout === 15'd0, $sformatf("outputs not at reset values %s", when));
   endtask
 
@@ -591,6 +602,83 @@ module tb_narzoom_ctrl;
     end_case();
   endtask
 
+  // Run one conversion from its cycle 0 and read chop in every cycle as + or -, flipping
+  // chop_en in the middle of each cycle whose bit is set in flips
+  task automatic chop_conversion(input real volts, input logic [CYCLES - 1:0] flips,
+                                 output string states, output string expected, output int code);
+    while (!(az && samp && clk))
+      next_edge();
+    model.vin = volts;
+    states = "";
+    expected = "";
+    for (int c = 0; c < CYCLES; c++) begin
+      if (c > 0)
+        next_edge();
+      states = {states, chop === 1'b1 ? "-" : (chop === 1'b0 ? "+" : "x")};
+      expected = {expected, crossed(c, chop_en) ? "-" : "+"};
+      if (flips[c]) begin
+        #(0.4 * 2.0 * HALF_PERIOD);
+        chop_en = ~chop_en;
+      end
+    end
+    next_edge();
+    code = int'(dout);
+    check(valid === 1'b1, $sformatf("no valid at the end of the conversion of %.4f V", volts));
+  endtask
+
+  // Chop the fine pass, hold + with chop_en low, and flip chop_en in mid-conversion
+  task automatic case_chop();
+    string states, expected, chopped, steady;
+    int code;
+    logic [CYCLES - 1:0] flips;
+    begin_case("chop");
+
+    // Spell out + - - + from cycle 8 and + throughout
+    chopped = "++++++++";
+    steady = "++++++++";
+    for (int j = 0; j < CYCLES - 8; j++) begin
+      chopped = {chopped, (j % 4 == 1 || j % 4 == 2) ? "-" : "+"};
+      steady = {steady, "+"};
+    end
+    check(chopped.substr(8, 15) == "+--++--+" && chopped.substr(96, 97) == "+-",
+          $sformatf("reference sequence %s", chopped));
+
+    // Chop with chop_en high
+    chop_en = 1'b1;
+    chop_conversion(0.2113, '0, states, expected, code);
+    check(states == chopped, $sformatf("chop %s with chop_en high, expected %s", states, chopped));
+    check_code(code, 0.2113, "with chop_en high");
+
+    // Hold + with chop_en low
+    chop_en = 1'b0;
+    chop_conversion(-0.6502, '0, states, expected, code);
+    check(states == steady, $sformatf("chop %s with chop_en low, expected %s", states, steady));
+    check_code(code, -0.6502, "with chop_en low");
+
+    // Flip chop_en in set-up, in the fine pass and for single cycles, then back to high
+    chop_en = 1'b1;
+    flips = '0;
+    flips[7] = 1'b1;
+    flips[30] = 1'b1;
+    flips[41] = 1'b1;
+    flips[60] = 1'b1;
+    flips[61] = 1'b1;
+    flips[62] = 1'b1;
+    flips[80] = 1'b1;
+    flips[90] = 1'b1;
+    chop_conversion(0.9051, flips, states, expected, code);
+    check(states == expected, $sformatf("chop %s with chop_en flipped, expected %s", states, expected));
+    check(states != chopped && states != steady, "chop_en flips left no trace on chop");
+    check_code(code, 0.9051, "with chop_en flipped");
+    check(chop_en === 1'b1, "chop_en not high again after the flips");
+
+    // Chop again after the flips
+    chop_conversion(-0.0388, '0, states, expected, code);
+    check(states == chopped, $sformatf("chop %s after the flips, expected %s", states, chopped));
+    check_code(code, -0.0388, "after the flips");
+    end_case();
+  endtask
+
   // Run the cases
   initial begin
     case_helpers();
@@ -603,6 +691,7 @@ module tb_narzoom_ctrl;
     case_sar_offset();
     case_reset_mid_conversion();
     case_test_mode_toggle();
+    case_chop();
     if (FOUR_STATE)
       $display("SUMMARY cases=%0d failed=%0d checks=%0d unknown_outputs=%0d",
                total_cases, failed_cases, total_checks, unknown_outputs);

@@ -16,17 +16,18 @@ module tb_reset;
   logic        clk = 1'b0;
   logic        rst_n;
   logic        test_mode = 1'b0;
+  logic        chop_en = 1'b1;
   logic        dec;
-  logic        samp, sar, fine, az, valid, test_out;
+  logic        samp, sar, fine, az, valid, test_out, chop;
   logic [6:0]  lo, hi;
   logic [14:0] dout;
 
   narzoom_ctrl dut (
-    .clk, .rst_n, .test_mode, .dec, .samp, .sar, .fine, .az,
-    .lo, .hi, .dout, .valid, .test_out
+    .clk, .rst_n, .test_mode, .dec, .chop_en, .samp, .sar, .fine, .az,
+    .lo, .hi, .dout, .valid, .test_out, .chop
   );
 
-  narzoom_model model (.clk, .sar, .fine, .az, .lo, .hi, .dec);
+  narzoom_model model (.clk, .sar, .fine, .az, .lo, .hi, .chop, .dec);
 
   always #(HALF_PERIOD) clk = ~clk;
 
@@ -39,14 +40,15 @@ module tb_reset;
 
   // Icarus 13 takes a bare $isunknown() in an if as true, so test the reduction instead.
   function automatic bit unknown();
-    unknown = (^{samp, sar, fine, az, lo, hi, dout, valid, test_out}) === 1'bx;
+    unknown = (^{samp, sar, fine, az, lo, hi, dout, valid, test_out, chop}) === 1'bx;
   endfunction
 
   task automatic report(input string where);
     unknown_outputs++;
     if (unknown_outputs <= REPORTS)
-      $display("  UNKNOWN at %s, %.3f us: rst_n %b test_mode %b samp %b sar %b fine %b az %b lo %b hi %b dout %b valid %b test_out %b",
-               where, $realtime / 1000.0, rst_n, test_mode, samp, sar, fine, az, lo, hi, dout, valid, test_out);
+      $display("  UNKNOWN at %s, %.3f us: rst_n %b test_mode %b chop_en %b samp %b sar %b fine %b az %b lo %b hi %b dout %b valid %b test_out %b chop %b",
+               where, $realtime / 1000.0, rst_n, test_mode, chop_en, samp, sar, fine, az, lo, hi, dout, valid,
+               test_out, chop);
   endtask
 
   // Check after every clock edge
@@ -60,7 +62,7 @@ module tb_reset;
   end
 
   // Check after every output change, between edges as well
-  always @(samp, sar, fine, az, lo, hi, dout, valid, test_out) begin
+  always @(samp, sar, fine, az, lo, hi, dout, valid, test_out, chop) begin
     #(STEP);
     if (watching && unknown())
       report("output change");
@@ -80,15 +82,21 @@ module tb_reset;
     end
   end
 
-  // Wait rising edges, flipping test_mode in mid-cycle and on the edge now and then
+  // Wait rising edges, flipping test_mode and chop_en in mid-cycle and on the edge now and then
   task automatic run_edges(input int count);
     for (int n = 1; n <= count; n++) begin
       @(posedge clk);
       if (n % 11 == 0)
         test_mode = ~test_mode;
+      if (n % 13 == 0)
+        chop_en = ~chop_en;
       if (n % 7 == 0) begin
         #(0.6 * PERIOD);
         test_mode = ~test_mode;
+      end
+      if (n % 17 == 0) begin
+        #(0.3 * PERIOD);
+        chop_en = ~chop_en;
       end
     end
   endtask
