@@ -31,9 +31,10 @@ op
 
 # The first integrator in auto-zero, with its bias cell and the comparator beside it
 # cm has no DC path through the SC CMFB, so 1 Gohm from a source that holds the output
-# common mode at vcm stands in for it. The offset capacitors hold v(sp) - v(gp) on each
-# side, whose noise is read through the two unit-gain sources. The probe source on x2p
-# reads the comparator's input capacitance in its fine-pass setting.
+# common mode at vcm stands in for it. The chopper stays straight. The offset capacitors
+# hold v(storep) - v(gp) on each side, whose noise is read through the two unit-gain
+# sources. The probe source on x2p reads the comparator's input capacitance in its
+# fine-pass setting.
 NOISE_DECK = """* model parameters, noise
 .include {header}
 .include {netlist}
@@ -41,14 +42,14 @@ Vdd vdd 0 {{vdd}}
 Vvcm vcm 0 {{vcm}} ac 0
 xbias vdd 0 ib ibspare bias
 Vspare ibspare vdd 0
-xota vdd 0 ib sp sn x1p x1n vcm vdd 0 vdd 0 0 vdd gp gn gp gn cm cm integrator1_core
+xota vdd 0 ib sp sn x1p x1n vcm vdd 0 vdd 0 0 vdd gp gn gp gn cm cm 0 vdd integrator1_core
 Bcm cmfix 0 v=v(cm)+(v(x1p)+v(x1n))/2-v(vcm)
 Rcm cmfix cm 1G
 cloadp x1p 0 200f
 cloadn x1n 0 200f
 xcmp vdd 0 vcm vcm x2p vcm vdd 0 0 dec decb comparator
-estoredp storedp 0 sp gp 1
-estoredn storedn 0 sn gn 1
+estoredp storedp 0 xota.storep gp 1
+estoredn storedn 0 xota.storen gn 1
 Vx2p x2p 0 {{vcm}} ac 1
 .control
 set num_threads=1

@@ -32,7 +32,7 @@ cwibload ibload 0 20f
 cwibopen ibopen 0 20f
 cwibopenload ibopenload 0 20f
 
-* Clocks for auto-zero in cycle 0 and three fine cycles after it
+* Clocks for auto-zero in cycle 0 and five fine cycles after it
 * ph1 starts high so that every switched node has a DC path at time zero.
 Vph1 ph1s 0 pulse({vdd} 0 {half-gap} {edge} {edge} {half+2*gap-2*edge} {period})
 Vph1b ph1bs 0 pulse(0 {vdd} {half-gap} {edge} {edge} {half+2*gap-2*edge} {period})
@@ -67,14 +67,21 @@ Rfpb fpbs fpb {rclock}
 Rfn fns fn {rclock}
 Rfnb fnbs fnb {rclock}
 
+* Chopper crossed from phase 1 of cycle 4, once ph1 is fully up
+Vch chs 0 pwl(0 0 {4*period+gap+edge} 0 {4*period+gap+2*edge} {vdd})
+Vchb chbs 0 pwl(0 {vdd} {4*period+gap+edge} {vdd} {4*period+gap+2*edge} 0)
+Rch chs ch {rclock}
+Rchb chbs chb {rclock}
+
 * Running integrator with the DAC and the second integrator
 * In phase 2 of a fine cycle the DAC puts 33 units of each side on vrefp and
 * 31 on vrefn, a level of +37.5 mV. The input equals it, so x1 holds still
-* and the summing nodes show the residual offset after auto-zero.
+* and the summing nodes show the residual offset after auto-zero, straight in
+* cycle 3 and crossed in cycle 5.
 xdac vdd 0 vinp vinn vrefp vrefn vcm dactopp dactopn sp sn ph1 ph1b
 + s2 s2b 0 vdd 0 vdd s2 s2b 0 vdd s2 s2b 0 vdd s2 s2b 0 vdd s2 s2b s2 s2b 0 vdd 0 vdd s2 s2b
 + 0 vdd top topb s2 s2b dac
-xrun vdd 0 ib sp sn x1p x1n vcm az azb ph1 ph1b ph2 ph2b integrator1
+xrun vdd 0 ib sp sn x1p x1n vcm az azb ph1 ph1b ph2 ph2b ch chb integrator1
 xload vddload 0 ibload x1p x1n x2p x2n vrefp vrefn vcm az azb s1 s1b s2 s2b fp fpb fn fnb
 + ph1 ph1b ph2 ph2b integrator2
 ccomparatorp x2p 0 30f
@@ -97,12 +104,13 @@ Bcmload 0 xload.cm i=1u*v(start)*((v(x2p)+v(x2n))/2-v(vcm))
 * Open-loop copy in the integrating phase (ph2 of a fine cycle)
 * The DAC holds 32 units of each side on each reference, a level of zero. The
 * second integrator sits in reset, which leaves on x1 the same off switch as in
-* s2 and gives its summing nodes a DC path.
+* s2 and gives its summing nodes a DC path. The chopper stays straight, so its
+* switches are in both loops.
 xopendac vddopen 0 vinp vinn vrefp vrefn vcm opentopp opentopn opensp opensn 0 vddopen
 + 0 vddopen vddopen 0 0 vddopen vddopen 0 0 vddopen vddopen 0 0 vddopen vddopen 0 0 vddopen vddopen 0 
 + vddopen 0 0 vddopen 0 vddopen vddopen 0 0 vddopen 0 vddopen vddopen 0 dac
 xopen vddopen 0 ibopen opensp opensn openx1p openx1n vcm 0 vddopen 0 vddopen vddopen 0
-+ opengp opengn openap openan opencmo opencmi integrator1_core
++ opengp opengn openap openan opencmo opencmi 0 vddopen integrator1_core
 xopenload vddopen 0 ibopenload openx1p openx1n openx2p openx2n vrefp vrefn vcm vddopen 0
 + 0 vddopen 0 vddopen 0 vddopen 0 vddopen vddopen 0 0 vddopen integrator2
 copencomparatorp openx2p 0 30f
@@ -136,12 +144,15 @@ set failed = 0
 save i(vdd) i(vib) i(vibopen) v(x1p) v(x1n) v(vcm) v(sp) v(sn) v(openap) v(openan) v(opengp) v(opengn)
 + v(openx1p) v(openx1n) v(opencmo) v(opencmi) i(vbreakp) i(vbreakn) i(vbreakcm)
 
-* Run az and three fine cycles (period as in .param period)
+* Run az and five fine cycles (period as in .param period)
 let period = 78.125e-6
-let tstop = 4*period
+let tstop = 6*period
 let tfrom = 3*period
+let tto = 4*period
 let residualfrom = 3.9*period
 let residualto = 3.98*period
+let crossedfrom = 5.9*period
+let crossedto = 5.98*period
 let starttime = 1.4*period
 tran 10n $&tstop 0 200n
 
@@ -151,16 +162,18 @@ let outcm = (v(x1p)+v(x1n))/2-v(vcm)
 let summing = v(sp)-v(sn)
 let x1diff = v(x1p)-v(x1n)
 let supplyavg = -1e9
-meas tran supplyavg avg supply from=$&tfrom to=$&tstop
+meas tran supplyavg avg supply from=$&tfrom to=$&tto
 let cmavg = -1e9
-meas tran cmavg avg outcm from=$&tfrom to=$&tstop
+meas tran cmavg avg outcm from=$&tfrom to=$&tto
 let residual = -1e9
 meas tran residual avg summing from=$&residualfrom to=$&residualto
+let crossed = -1e9
+meas tran crossed avg summing from=$&crossedfrom to=$&crossedto
 let x1start = -1e9
 meas tran x1start find x1diff at=$&starttime
 let ibavg = -1e9
-meas tran ibavg avg i(vib) from=$&tfrom to=$&tstop
-if supplyavg < -1e8 | cmavg < -1e8 | residual < -1e8 | x1start < -1e8 | ibavg < -1e8
+meas tran ibavg avg i(vib) from=$&tfrom to=$&tto
+if supplyavg < -1e8 | cmavg < -1e8 | residual < -1e8 | crossed < -1e8 | x1start < -1e8 | ibavg < -1e8
   echo "bench error: a transient measurement failed"
   set failed = 1
 end
@@ -172,6 +185,16 @@ let value = residual*1e6
 set residual_uv = "$&value"
 let value = abs(residual)*1e6
 set residual_abs_uv = "$&value"
+set residual_plus_uv = "$residual_uv"
+let value = crossed*1e6
+set residual_minus_uv = "$&value"
+
+* The chopped error changes sign with the state, so the mean is what reaches the code
+let chopped = (residual+crossed)/2
+let value = chopped*1e6
+set chopped_residual_uv = "$&value"
+let value = abs(chopped)*1e6
+set chopped_residual_abs_uv = "$&value"
 let value = x1start*1e3
 set x1_start_mv = "$&value"
 let value = ibavg*1e6
@@ -326,6 +349,10 @@ echo "cmfb_ugf_khz = $cmfb_ugf_khz"
 echo "cm_error_mv = $cm_error_mv"
 echo "residual_uv = $residual_uv"
 echo "residual_abs_uv = $residual_abs_uv"
+echo "residual_plus_uv = $residual_plus_uv"
+echo "residual_minus_uv = $residual_minus_uv"
+echo "chopped_residual_uv = $chopped_residual_uv"
+echo "chopped_residual_abs_uv = $chopped_residual_abs_uv"
 echo "x1_start_mv = $x1_start_mv"
 echo "ib_ua = $ib_ua"
 echo "ib_open_ua = $ib_open_ua"

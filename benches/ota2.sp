@@ -79,7 +79,7 @@ Rstrobe strobes strobe {rclock}
 xdac vdddrive 0 vinp vinn vrefp vrefn vcm dactopp dactopn sp sn ph1 ph1b
 + s2 s2b 0 vdddrive 0 vdddrive s2 s2b 0 vdddrive s2 s2b 0 vdddrive s2 s2b 0 vdddrive s2 s2b
 + s2 s2b 0 vdddrive 0 vdddrive s2 s2b 0 vdddrive top topb s2 s2b dac
-xdrive vdddrive 0 ibdrive sp sn x1p x1n vcm az azb ph1 ph1b ph2 ph2b integrator1
+xdrive vdddrive 0 ibdrive sp sn x1p x1n vcm az azb ph1 ph1b ph2 ph2b 0 vdddrive integrator1
 xrun vdd 0 ib x1p x1n x2p x2n vrefp vrefn vcm az azb s1 s1b s2 s2b fp fpb fn fnb
 + ph1 ph1b ph2 ph2b integrator2
 xcomparator vdddrive 0 vcm vcm x2p x2n vdddrive 0 strobe decision decisionb comparator

@@ -8,6 +8,12 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends dr_inv
 
+* line driver, four times the gate, for the eight switch gates and the wire of a chopper line
+.subckt dr_inv4 a y vdd vss
+XP y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.0 ps=4.0
+.ends dr_inv4
+
 .subckt dr_nand2 a b y vdd vss
 XP1 y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XP2 y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -51,10 +57,11 @@ XN a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1
 XP a onb b vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends dr_tg
 
-.subckt drivers vdd vss samp sar fine az dec
-+ lo0 lo1 lo2 lo3 lo4 lo5 lo6 hi0 hi1 hi2 hi3 hi4 hi5 hi6 ph1 ph2 ph1e
+.subckt drivers vdd vss samp sar fine az dec chop
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 hi0 hi1 hi2 hi3 hi4 hi5 hi6 ph1 ph1b ph2 ph1e
 + vs vsb p0 pb0 n0 nb0 p1 pb1 n1 nb1 p2 pb2 n2 nb2 p3 pb3 n3 nb3 p4 pb4 n4 nb4
 + p5 pb5 n5 nb5 p6 pb6 n6 nb6 m mb t tb x xb s1 s1b s2 s2b fp fpb fn fnb aze azeb sel selb
++ ch chb
 
 * decision in both polarities
 XD0 dec decb vdd vss dr_inv
@@ -104,6 +111,16 @@ XA2 aze azeb vdd vss dr_inv
 * comparator input: the integrator outside the SAR pass
 XC0 sarb selb vdd vss dr_inv
 XC1 selb sel vdd vss dr_inv
+
+* chopper state, latched while ph1 is high
+* chop changes on the rising clock edge, as ph2 ends. The latch holds it until ph1
+* rises, so the chopper never changes while x still joins the DAC to the summing nodes.
+XK0 chop hold ph1 ph1b vdd vss dr_tg
+XK1 hold holdb vdd vss dr_inv
+XK2 holdb holdf vdd vss dr_inv
+XK3 holdf hold ph1b ph1 vdd vss dr_tg
+XK4 holdb ch vdd vss dr_inv4
+XK5 holdf chb vdd vss dr_inv4
 .ends drivers
 
 * AND gate with one output, for an internal enable
