@@ -112,6 +112,19 @@ def main():
         print(f"cosim_desyncs_{number} = {log.count('XSPICE time is behind vtime')}")
 
     measure.print_conversions(results)
+
+    # chopper changes against the end and the start of phase 2, in every conversion
+    afters, befores = [], []
+    for number, (folder, log) in enumerate(zip(folders, logs), start=1):
+        table = measure.read_table(folder / "chop.txt", ["time", "vdd", "xcore.x", "xcore.ch"])
+        changes, after, before = measure.chop_timing(table, table["vdd"][-1], switch="xcore.x", chop="xcore.ch")
+        print(f"chop_changes_{number} = {changes}")
+        print(f"chop_after_phase2_ns_{number} = {after * 1e9:.2f}")
+        afters.append(after)
+        befores.append(before)
+    print(f"chop_after_phase2_ns = {min(afters) * 1e9:.2f}")
+    print(f"chop_before_phase2_ns = {min(befores) * 1e9:.1f}")
+
     for name in CURRENTS:
         print(f"{name} = {sum(c[name] for c in currents) / len(currents):.4f}")
     print(f"dc_error_lsb = {measure.worst_result_error(results)}")

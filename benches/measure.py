@@ -146,3 +146,48 @@ def print_runtime(path, first=1):
 def worst_result_error(results):
     """Largest |code - ideal| over (vin, code, ideal) results."""
     return worst_error([result[1] for result in results], [result[2] for result in results])
+
+
+# Least number of chopper changes in one conversion: the + - - + sequence changes state every
+# second fine cycle, 45 times in 90 cycles.
+CHOP_CHANGES = 40
+
+
+def crossings(table, name, threshold):
+    """(time, rising) of every crossing of a column through a threshold, interpolated."""
+    times, values = table["time"], table[name]
+    result = []
+    for i in range(1, len(values)):
+        low, high = values[i - 1], values[i]
+        if (low < threshold) == (high < threshold):
+            continue
+        fraction = (threshold - low) / (high - low)
+        result.append((times[i - 1] + fraction * (times[i] - times[i - 1]), high > low))
+    return result
+
+
+def chop_timing(table, vdd, switch="x", chop="ch", least=CHOP_CHANGES):
+    """Chopper changes and their worst margins against phase 2, in seconds.
+
+    Returns (changes, after, before): after is the least time from the switch opening at the
+    end of phase 2 to a change of the chopper, negative where the chopper changed with the
+    switch closed; before is the least time from a change to the switch closing again.
+    """
+    edges = crossings(table, switch, 0.5 * vdd)
+    changes = [time for time, _ in crossings(table, chop, 0.5 * vdd)]
+    if len(changes) < least:
+        raise MeasureError(f"the chopper changed {len(changes)} times, at least {least} expected")
+    after, before = [], []
+    for change in changes:
+        earlier = [(time, rising) for time, rising in edges if time < change]
+        later = [time for time, rising in edges if time > change and rising]
+        # The latch settles once at power-up, before any phase 2 can race it.
+        if not earlier:
+            continue
+        time, rising = earlier[-1]
+        after.append(-(change - time) if rising else change - time)
+        if later:
+            before.append(later[0] - change)
+    if not after or not before:
+        raise MeasureError("no chopper change lies between two phase 2 intervals")
+    return len(changes), min(after), min(before)

@@ -8,7 +8,7 @@
 
 .control
 set num_threads=1
-save vdd vinp_src vinn_src valid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 i(vsupply) i(vrefp_src) i(vrefn_src)
+save vdd vinp_src vinn_src valid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 i(vsupply) i(vrefp_src) i(vrefn_src) xcore.x xcore.ch
 tran 4.8828125u 8.9453125m 0 10u
 rusage trantime tranpoints > rusage.txt
 
@@ -23,9 +23,13 @@ echo "supply_ua = $&supply_ua"
 echo "refp_ua = $&refp_ua"
 echo "refn_ua = $&refn_ua"
 
-* outputs on a grid of period/16 for the code readout
-linearize vinp_src vinn_src vdd valid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
 set wr_singlescale
 set wr_vecnames
+
+* top-plate switch and chopper drive at every timepoint, for the chopper's timing
+wrdata chop.txt vdd xcore.x xcore.ch
+
+* outputs on a grid of period/16 for the code readout
+linearize vinp_src vinn_src vdd valid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
 wrdata codes.txt vinp_src vinn_src vdd valid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
 .endc

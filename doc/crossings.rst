@@ -88,10 +88,13 @@ Results
 These figures come from ``make crossings CROSSINGS_FLAGS="-j 3"`` on 2026-12-21, run on a
 clone of commit f1245d4 with the circuit and bench changes of the commit that brought this
 page (high-threshold logic pfets in the drivers and the phase generator, KLU in the sar
-deck). The DAC is drawn and extracted, and the other blocks are schematics without wire
-loads. The block benches of the OTAs, the bias cell and the comparator contain none of the
-changed blocks, and they read the same figures, to the digits printed here, as an earlier
-run on commit 08371ad with the OTA benches already fed from the bias cell.
+deck). The DAC is drawn and extracted, and the other blocks are schematics with the wire
+estimates that their cells held at that commit: on the summing nodes, x1, x2, vcm and the bias
+lines in the top cell, inside both integrators, and on the phase lines in the phase generator.
+The lines from the switch drivers to the DAC's switch gates had no estimate in that run. The
+block benches of the OTAs, the bias cell and the comparator contain none of the changed
+blocks, and they read the same figures, to the digits printed here, as an earlier run on
+commit 08371ad with the OTA benches already fed from the bias cell.
 
 .. list-table::
    :header-rows: 1

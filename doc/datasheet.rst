@@ -44,7 +44,17 @@ A conversion takes 98 cycles of clk:
      - k = SAR code + 1, limited to 2..62. The DAC levels k - 2 and k + 2 are set up.
    * - 8 to 97
      - Fine pass. In each cycle the comparator decides on integrator 2, and the decision
-       selects level k + 2 or k - 2 for the same cycle's integration.
+       selects level k + 2 or k - 2 for the same cycle's integration. With chop_en high the
+       first integrator is chopped in the sequence + - - + from cycle 8 on.
+
+The chopper encloses OTA1 with its offset-storage capacitors and auto-zero switches, so
+whatever auto-zero leaves behind (its frozen noise, charge injection and mismatch residual)
+changes sign with the chopper while the signal path does not. The decimator weighs the fine
+cycles by a ramp, and the + - - + sequence cancels a constant and a ramp in each group of
+four cycles, so about 1/4005 of the frozen error reaches F. The chopper changes state at the
+start of phase 1, after the DAC has left the summing nodes, through a latch in the switch
+drivers that is transparent only in phase 1. Tie chop_en high unless you need the unchopped
+mode. A change of chop_en or a reset during a conversion can corrupt only that conversion.
 
 The input is sampled again in every fine cycle, so it must stay within the window of the
 SAR search (plus or minus one coarse LSB of 37.5 mV) through the conversion. A sine at full
@@ -78,6 +88,10 @@ Ports
    * - test_mode
      - in
      - selects the test output
+   * - chop_en
+     - in
+     - high: the first integrator is chopped in the fine pass (normal operation). Low: the
+       chopper stays in its + state and the offset left by auto-zero reaches the code.
    * - dout[14:0]
      - out
      - last result, held for a whole conversion

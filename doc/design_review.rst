@@ -9,7 +9,9 @@ covers it now. Where a part is not built yet, its case stands on the pending lis
 prints. The figures in the failing cases are the review's own calculations on the plan,
 not runs of this project. R7 to R9 and the claim at the end come from a second review, of
 the first transistor-level converter and of the plan's model and noise budget, and R7's
-figures are from that converter's first CI run.
+figures are from that converter's first CI run. R10 and R11 come from a third review, of the
+plan for the chopped first integrator, read against the circuit, controller and model as
+built.
 
 .. list-table::
    :header-rows: 1
@@ -123,6 +125,28 @@ figures are from that converter's first CI run.
        their form.
      - The model's own test of a finite-gain integrator against its closed form at gains
        of 100 and 1000, and the model_agreement row.
+   * - R10
+     - Both segments of a thermometer DAC (15 legs a side) and the choppers would grow the
+       core from 504 to about 730 MOSFETs. With device loading at 78 % of a conversion's CPU
+       time, a conversion under load would take 31 to 38 CPU minutes, and 14 of them 430 to
+       530, against the 360 that 45 minutes of 8 cores hold.
+     - serious
+     - The lower bits stay binary. The plan carries a cost section, every change is priced
+       in a 30-cycle scratch conversion before it lands, and the time-outs come from a
+       measured sign-off run.
+     - The timepoints and CPU seconds that every conversion bench prints, the scratch
+       conversions before and after the chopper and the CPU time that .ci/run prints, all
+       in the failure notes (CHOP_COST).
+   * - R11
+     - x opens seven gate stages after clk rises. An output registered on the rising edge
+       that moves the chopper or the DAC's elements races the end of phase 2, so charge
+       stays in Cint1. A chopper state change caught in that race shifts the + - - +
+       sequence by a cycle and leaves 2.2 % of the frozen error in place of 0.02 %.
+     - serious
+     - chop reaches the chopper through a latch in the switch drivers that is transparent
+       only while phase 1 is high, so the chopper changes state at the start of phase 1.
+     - The row chop_after_phase2 on the convert bench at every corner, the least time from
+       x opening to a change of the chopper (CHOP_TIMING).
 
 One claim was not accepted. It put the DAC unit mismatch at 0.28 %, six times the plan's
 figure, from the kit's older per-device capacitor model (2.8 % over the square root of the

@@ -28,6 +28,23 @@ Controller test at exactly -1.2 V
    Raising D0 by half a count would fix the case but shift every code by 0.27 LSB. The case
    stays in as a listed miss.
 
+   A fourth attempt took no decision in the first fine cycle, where x2 has just been reset,
+   and fed back a fixed level there instead (the DAC level and the second integrator's
+   feedback both from a fixed decision, counted by the controller). The ideal loop of
+   tools/loop_constants.py gave the same count at every input on a 1e-4 grid over -1 to +1,
+   whether the first decision was free, forced to +1 or forced to -1, so D0 (175.8313) and
+   Dspan (3743.3369) did not move. At u = -1 the loop still lands x2 on exactly zero, in the
+   third cycle when the first decision is +1 and in the second when it is -1. On the model
+   with the controller (scratch copies of both), a forced +1 left the bench's one failed
+   check and moved no code on a sweep of 52,003 inputs over +-1.3 V. A forced -1 read 0 at
+   -1.2 V and cleared the bench, but only because the model's residue at the tie, about
+   1e-13 V, changed sign: a comparator offset of +1 nV or -1 nV set the code to 1 or 0 in
+   every variant. The attempt therefore moves the tie rather than removing it, and it would
+   add a controller output into the core, because the drivers take the DAC level and the
+   second integrator's feedback straight from the comparator latch. It was not taken. The
+   comparator still decides on the reset state in the first fine cycle, so the latchn
+   precharge device keeps its wider drawing (see the comparator's first entry below).
+
 Comparator
 ----------
 
@@ -103,6 +120,42 @@ CMFB settling after power-up
    From a leakage-defined start the CMFB loops need about 8 cycles to settle, and an
    auto-zero during that time stored 0.6 mV (scratch transient at typical). The benches hold reset for twelve cycles after
    power-up, and the port table of the README asks the host for the same.
+
+Chopper
+-------
+
+Output chopper sized for its resistance
+   The output chopper was first sized for about 1.5 kohm, on the view that its resistance
+   charges the 6.5 pF on x1. OTA1's output is a current source, so the switch resistance
+   forms a pole only with the few tens of fF at the OTA's own outputs, above 500 MHz, and it
+   is the switches' capacitance that slows the loop. At 5/10 um (about 1.4 kohm) the loop's
+   time constant grew by 1.0 % (ota1 bench, tt, while designing). The switches are now
+   low-threshold devices of 1/0.15 um (nfet) and 2/0.35 um (pfet). They add 0.2 % (unity
+   gain 125.8 to 125.3 kHz at tt) and stay under 9 kohm at mid-rail at slow_cold.
+
+Chopper state change inside integrator 2's sampling kick
+   The chopper changes state 11 to 21 ns after x opens, at the start of phase 1, where
+   integrator 2's sampling switches kick x1 and the summing nodes by about 60 mV for about
+   100 ns. In a scratch transient of the ota1 bench at tt the change moved Cint1's charge by
+   about 0.13 fC (15 uV on x1), with the same sign in either direction, against 0.14 uV for
+   a change 3 us later. Through the decimator this is an offset of a few uV, at most about
+   0.07 LSB. The latch that is transparent in phase 1 is kept, because it keeps the chopper
+   out of the race with the end of phase 2. A change later in phase 1 would need a delayed
+   enable and is not built.
+
+Plain auto-zero residual above 73 uV at slow_cold
+   Under the ten fixed-seed mismatch samples at slow_cold, one sample of the ota1 bench reads
+   86.8 uV of plain (unchopped) residual with the chopper in place, and 74.2 uV on the
+   circuit before the chopper (other draws, because devices were added). The
+   autozero_residual row is judged at tt, where the worst sample reads 4.7 uV. The chopped
+   residual of the same sample is 0.35 uV, and in the unchopped mode the residual is a
+   static offset of about 1.2 LSB.
+
+A model test leaned on the frozen error
+   The model's seed test checks that another seed moves the noisy codes, and the frozen
+   auto-zero error was what moved them. Once the model applied the chop sign, the frozen
+   error cancelled and both seeds gave the same codes. The test now raises the OTA noise
+   from 100 uV to 1 mV, so that the sampled noise moves the codes.
 
 Phase generator
 ---------------

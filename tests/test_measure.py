@@ -136,3 +136,73 @@ def test_worst_result_error_in_both_orders():
     results = [(0.1, 100, 98), (0.2, 200, 207)]
     assert measure.worst_result_error(results) == 7
     assert measure.worst_result_error(results[::-1]) == 7
+
+
+# chopper timing against phase 2
+def phase_table(chop_times, period=10.0, cycles=100, x_high=(5.0, 9.0), edge=0.01):
+    """x high in each period's second half, ch toggling at the given times, 1 V logic."""
+    times, x, ch = [], [], []
+    state = 0.0
+    pending = sorted(chop_times)
+    for cycle in range(cycles):
+        start = cycle * period
+        for offset in (0.0, x_high[0], x_high[0] + edge, x_high[1], x_high[1] + edge):
+            time = start + offset
+            while pending and pending[0] <= time:
+                times.append(pending[0] - edge / 2)
+                x.append(x[-1] if x else 0.0)
+                ch.append(state)
+                state = 1.0 - state
+                times.append(pending[0] + edge / 2)
+                x.append(x[-1])
+                ch.append(state)
+                pending.pop(0)
+            times.append(time)
+            x.append(1.0 if x_high[0] + edge <= offset <= x_high[1] else 0.0)
+            ch.append(state)
+    return {"time": times, "x": x, "ch": ch}
+
+
+def test_chop_timing_known_margins():
+    # the chopper changes 0.5 after x opens, every second period
+    table = phase_table([20 * k + 9.505 for k in range(45)])
+    changes, after, before = measure.chop_timing(table, 1.0)
+    assert changes == 45
+    assert after == pytest.approx(0.5, abs=0.02)
+    assert before == pytest.approx(5.5, abs=0.02)
+
+
+def test_chop_timing_change_with_x_closed_is_negative():
+    # one change lands 1.0 after x closed, the rest 0.5 after it opened
+    times = [20 * k + 9.505 for k in range(45)]
+    times[10] = 20 * 10 + 6.0
+    _, after, _ = measure.chop_timing(phase_table(times), 1.0)
+    assert after == pytest.approx(-0.995, abs=0.02)
+
+
+def test_chop_timing_worst_in_both_orders():
+    early = [20 * k + 9.505 for k in range(45)]
+    early[3] = 20 * 3 + 9.1
+    late = list(early)
+    late[3], late[40] = 20 * 3 + 9.505, 20 * 40 + 9.1
+    assert measure.chop_timing(phase_table(early), 1.0)[1] == pytest.approx(0.09, abs=0.02)
+    assert measure.chop_timing(phase_table(late), 1.0)[1] == pytest.approx(0.09, abs=0.02)
+
+
+def test_chop_timing_refuses_a_still_chopper():
+    with pytest.raises(measure.MeasureError):
+        measure.chop_timing(phase_table([]), 1.0)
+
+
+def test_chop_timing_refuses_missing_columns(tmp_path):
+    path = tmp_path / "chop.txt"
+    path.write_text(" time xcore.x\n 0 0\n 1 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path), ["time", "xcore.x", "xcore.ch"])
+
+
+def test_chop_timing_skips_the_power_up_settling():
+    table = phase_table([0.5] + [20 * k + 9.505 for k in range(45)])
+    changes, after, _ = measure.chop_timing(table, 1.0)
+    assert changes == 46
+    assert after == pytest.approx(0.5, abs=0.02)

@@ -14,7 +14,7 @@ module tb_integrator;
   real  gain;
 
   // Level 32 is 0 V, so the input is the step's whole drive
-  narzoom_model model (.clk, .sar(1'b0), .fine, .az, .lo(7'd32), .hi(7'd32), .dec);
+  narzoom_model model (.clk, .sar(1'b0), .fine, .az, .lo(7'd32), .hi(7'd32), .chop(1'b0), .dec);
 
   always #(HALF_PERIOD) clk = ~clk;
 
