@@ -51,10 +51,11 @@ The chopper encloses OTA1 with its offset-storage capacitors and auto-zero switc
 whatever auto-zero leaves behind (its frozen noise, charge injection and mismatch residual)
 changes sign with the chopper while the signal path does not. The decimator weighs the fine
 cycles by a ramp, and the + - - + sequence cancels a constant and a ramp in each group of
-four cycles, so about 1/4005 of the frozen error reaches F. The chopper changes state at the
-start of phase 1, after the DAC has left the summing nodes, through a latch in the switch
-drivers that is transparent only in phase 1. Tie chop_en high unless you need the unchopped
-mode. A change of chop_en or a reset during a conversion can corrupt only that conversion.
+four cycles, so no more than about 1/4005 of the frozen error reaches F. The chopper changes
+state at the start of phase 1, after the DAC has left the summing nodes, through a latch in
+the switch drivers that is transparent only in phase 1. Tie chop_en high unless you need the
+unchopped mode. A change of chop_en or a reset during a conversion can corrupt only that
+conversion.
 
 The input is sampled again in every fine cycle, so it must stay within the window of the
 SAR search (plus or minus one coarse LSB of 37.5 mV) through the conversion. A sine at full
@@ -146,11 +147,12 @@ and 32767 without wrapping.
 Results
 -------
 
-Every figure below comes from the CI run of commit 73d1e51 on a clean clone (2026-12-21,
+Every figure below comes from the CI run of commit cd311b7 on a clean clone (2026-12-21,
 ``signoff run`` of both configurations), except where a row names a record made outside CI.
 The source column says where a figure comes from: transistors with the drawn DAC extracted
 and every other block as its schematic, a block schematic alone, the drawn DAC alone, the
-real-number model, or the controller's RTL and routed layout.
+real-number model, or the controller's RTL and routed layout. The converter runs with
+chop_en high in every row except the one that names chop_en low.
 
 .. list-table:: Converter
    :header-rows: 1
@@ -164,31 +166,37 @@ real-number model, or the controller's RTL and routed layout.
      - Source
    * - SNDR, 1.62 Vpp 0.49 Hz sine, worst of five mismatch samples
      - >= 72 dB
-     - 75.09 dB
-     - 76.52 dB
-     - 73.95 dB
+     - 78.85 dB
+     - 79.17 dB
+     - 78.41 dB
      - model
    * - SNDR without mismatch (stretch 78 dB)
      -
-     - 77.10 dB
-     - 79.19 dB
-     - 75.47 dB
+     - 83.32 dB
+     - 84.10 dB
+     - 82.81 dB
      - model
    * - SFDR without mismatch (stretch 86 dB)
      -
-     - 93.4 dB
-     - 94.5 dB
-     - 91.9 dB
+     - 94.4 dB
+     - 95.4 dB
+     - 94.3 dB
+     - model
+   * - SNDR with chop_en low, worst of the same five mismatch samples
+     - >= 72 dB
+     - 75.14 dB
+     - 76.63 dB
+     - 74.03 dB
      - model
    * - SNDR with the comparator offset forced to +-24 mV
      - >= 72 dB
-     - 76.85 dB
-     - 79.00 dB
-     - 75.32 dB
+     - 83.75 dB
+     - 84.43 dB
+     - 82.77 dB
      - model
    * - DC code error, inputs -0.8511, 0.0207 and 0.9374 V
      - <= 32 LSB
-     - 2 LSB
+     - 1 LSB
      - 1 LSB
      - 2 LSB
      - transistors, extracted DAC
@@ -206,32 +214,39 @@ real-number model, or the controller's RTL and routed layout.
      - transistors, extracted DAC
    * - DC code error under mismatch, two samples
      - <= 32 LSB
-     - 1 LSB
+     - 3 LSB
      -
      -
      - transistors, extracted DAC
+   * - Least time from the DAC leaving the summing nodes (x opening at the end of phase 2)
+       to a change of the chopper, three DC conversions
+     - >= 0 ns
+     - 10.69 ns
+     - 13.79 ns
+     - 8.15 ns
+     - transistors, extracted DAC
    * - Model against transistors on the three DC inputs, noise off
      - <= 8 LSB
-     - 3 LSB
+     - 1 LSB
      - 0
      - 1 LSB
      - model and transistors
    * - The same with the model's noise on
      -
-     - 3 LSB
      - 1 LSB
-     - 2 LSB
+     - 1 LSB
+     - 1 LSB
      - model and transistors
    * - Analog supply current
      - <= 25 uA
-     - 5.87 uA
+     - 5.88 uA
      - 5.64 uA
      - 7.04 uA
      - transistors, extracted DAC
    * - Reference current, each of vrefp and vrefn
      -
      - 0.069 uA
-     - 0.077 uA
+     - 0.078 uA
      - 0.061 uA
      - transistors, extracted DAC
    * - DAC level error, 65 levels
@@ -245,7 +260,7 @@ The DC limits apply at tt, and the other corners are printed for reference. The 
 of the analog core is measured on transistors. The controller runs in co-simulation, so no
 transistor bench counts its current. Its power in the routed flow at 1.8 V and 12.8 kHz, with
 dec toggling at half the clock rate, is 1.38 uW, or 0.77 uA, which brings the estimated
-supply current at tt to 6.64 uA.
+supply current at tt from 5.88 uA to 6.65 uA.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -257,7 +272,7 @@ supply current at tt to 6.64 uA.
      - Source
    * - OTA1 open-loop DC gain
      - >= 72 dB
-     - 86.0 dB (slow_cold)
+     - 85.9 dB (slow_cold)
      - schematic
    * - OTA2 open-loop DC gain
      - >= 72 dB
@@ -279,9 +294,14 @@ supply current at tt to 6.64 uA.
      - <= 8 mV
      - 2.48 mV (tt)
      - schematic
-   * - Summing-node residual after auto-zero, ten samples
+   * - Summing-node residual after auto-zero, chopper in its + state, ten samples
      - <= 73 uV
-     - 6.31 uV (tt)
+     - 4.70 uV (tt)
+     - schematic
+   * - Mean of that residual over the two chopper states (the part that reaches the code),
+       ten samples
+     - <= 7.3 uV
+     - 0.36 uV (tt)
      - schematic
 
 .. list-table:: Controller
@@ -293,7 +313,7 @@ supply current at tt to 6.64 uA.
      - Result
    * - Failed checks of the self-checking bench around the model
      - 0
-     - 1 of 183,082, not met (see below)
+     - 1 of 211,934, not met (see below)
    * - Failed SAR code and window checks in the same bench
      - 0
      - 0
@@ -305,19 +325,20 @@ supply current at tt to 6.64 uA.
      - 0
    * - Setup and hold slack at the slow corner, 5 % derate
      - >= 0
-     - 31,249 ns and 0.319 ns
+     - 31,249 ns and 0.354 ns
    * - Setup and hold slack at the fast corner, 5 % derate
      - >= 0
-     - 31,249 ns and 0.116 ns
+     - 31,249 ns and 0.142 ns
    * - Cells and area of the routed controller
      -
-     - 779 cells, 7,442 um2
+     - 772 cells, 7,398 um2
 
 One check of the controller bench is not met. At exactly -1.2 V the bench expects code 0
 and reads 1. With ideal parameters the loop lands x2 on exactly zero at the window's edge,
 and the comparator takes zero as a 1. The input lies outside the accurate range, and the
-converter's own model with each corner's parameters reads 0 there. The row stays open with
-its attempts on the pending list.
+converter's own model with each corner's parameters reads 0 there. A fixed feedback level in
+place of the first fine decision was also tried, and it left the tie in place, as the failure
+notes (doc/failures.rst) describe. The row stays open with its attempts on the pending list.
 
 Noise
 -----
@@ -325,9 +346,11 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in a transient, so every
 noise figure here is an estimate from .noise and kT/C, and so is every SNDR above. The
 model draws three terms. The frozen auto-zero error is the noise of v(sp) - v(gp) on both
-sides with OTA1 in auto-zero, integrated from the conversion rate upwards, and is redrawn
-every conversion. The sampled noise of each fine cycle adds the DAC's kT/C on both sides to
-the same OTA noise. The comparator's noise is the kT/C of its input capacitance.
+sides with OTA1 in auto-zero, integrated from the conversion rate upwards. It is redrawn
+every conversion and takes the chopper's sign in each fine cycle. The sampled noise of each
+fine cycle adds the DAC's kT/C on both sides to the same OTA noise. The comparator's noise
+is the kT/C of its input capacitance. The table gives the terms that the sine bench derived
+at each corner without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -338,21 +361,28 @@ the same OTA noise. The comparator's noise is the kT/C of its input capacitance.
      - slow_cold
      - fast_hot
    * - Frozen auto-zero error
-     - 74.9 uV
-     - 55.7 uV
-     - 91.1 uV
+     - 73.5 uV
+     - 54.1 uV
+     - 90.5 uV
    * - Sampled noise each fine cycle
-     - 78.9 uV
-     - 60.0 uV
-     - 95.8 uV
+     - 77.5 uV
+     - 58.5 uV
+     - 95.1 uV
    * - Comparator noise each decision
      - 460 uV
      - 466 uV
      - 503 uV
 
-The frozen error reaches the code one to one, and it is the largest term of the noise
-budget. The 78 dB stretch row needs it cut, which is what a chopped first integrator would
-do.
+With chop_en low the frozen error reaches the code one to one, and it is the largest term of
+the noise budget. With chop_en high the + - - + sequence cancels it. On the model with ideal
+parameters and a frozen error of 15 mV rms, the chopped codes follow the frozen error with a
+slope of 7.3e-5 (about 1/13,700), against one to one with chop_en low. That is below the
+1/4005 that the ramp weights alone leave, because the integrator state at the end of the
+conversion cancels part of the rest. The test test_chop_cancels_the_frozen_error in
+tests/test_model.py holds the slope below 1/4005, and the figure of 7.3e-5 comes from a run
+of the model on 20,000 inputs with the same parameters. In the sine runs without mismatch,
+the chopper raises the SNDR from 77.25 to 83.32 dB at tt, from 79.35 to 84.10 dB at
+slow_cold and from 75.49 to 82.81 dB at fast_hot.
 
 Mismatch
 --------
@@ -366,10 +396,12 @@ Records outside CI
 ------------------
 
 ``make records`` runs these on the model at tt, with the parameters of its own block
-simulations, and one transistor conversion (``signoff sim records/narzoom_records.toml
-records over_range --corner tt``). The model records ran on commit 73d1e51. The transistor
-conversion ran on the working tree just before that commit, whose circuit and bench files
-the commit holds unchanged.
+simulations, and two transistor conversions, the one at +1.19 V below and the edge bench's
+input with chop_en low (``signoff sim records/narzoom_records.toml records over_range
+unchopped --corner tt``). The model records ran on commit 73d1e51, before the chopper was
+added. The transistor conversion at +1.19 V ran on the working tree just before that
+commit, whose circuit and bench files the commit holds unchanged. The conversion with
+chop_en low has no record yet.
 
 .. list-table::
    :header-rows: 1
@@ -401,17 +433,18 @@ Plots
 
 .. figure:: spectrum.png
 
-   Spectrum of the model's sine record at tt without mismatch (CI run of commit 73d1e51).
+   Spectrum of the model's sine record at tt without mismatch, chop_en high (CI run of
+   commit cd311b7).
 
 .. figure:: sndr.png
 
-   Model SNDR at each corner, five mismatch samples and the unmatched run (CI run of commit
-   73d1e51).
+   Model SNDR with chop_en high at each corner, five mismatch samples and the unmatched run
+   (CI run of commit cd311b7).
 
 .. figure:: code_error.png
 
    Code error against input: a model sweep at tt with the noise off, and the transistor
-   conversions of the convert and edge benches at every corner (CI run of commit 73d1e51).
+   conversions of the convert and edge benches at every corner (CI run of commit cd311b7).
 
 .. figure:: dac_layout.png
 
