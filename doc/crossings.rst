@@ -217,3 +217,15 @@ above -60 deg all the way to it, so the margin of 120 deg is sound. The slow_col
 
 The comparator's five samples use the same seeds at every crossing, and each sample's offset
 moves by 0.53 mV at most across the four crossings.
+
+Chopped first integrator
+------------------------
+
+The chopper adds switches to the first integrator, so its ota1 bench, the ota2 bench that
+loads it and the startup bench ran again at the four crossings
+(``signoff sim crossings/narzoom_crossings.toml ota1 ota2 startup -j 3``) on the working tree
+just before commit cd311b7, whose cells and benches that commit holds unchanged. Every row
+still holds. The worst figures are all at fast_hot_rc_high: OTA gains of 85.0 and 84.1 dB, CMFB
+phase margins of 90.4 and 88.2 deg, loop phase margins of 90.9 and 89.3 deg for integrators
+1 and 2, and a start-up of 1.76 µs. The summing-node residual of the matched run is at most
+0.026 µV in the mean of the two chopper states at every crossing.

@@ -337,8 +337,8 @@ One check of the controller bench is not met. At exactly -1.2 V the bench expect
 and reads 1. With ideal parameters the loop lands x2 on exactly zero at the window's edge,
 and the comparator takes zero as a 1. The input lies outside the accurate range, and the
 converter's own model with each corner's parameters reads 0 there. A fixed feedback level in
-place of the first fine decision was also tried, and it left the tie in place, as the failure
-notes (doc/failures.rst) describe. The row stays open with its attempts on the pending list.
+place of the first fine decision was also tried, and it left the tie in place (see the
+design failures, under the controller test at exactly -1.2 V). The row stays open with its attempts on the pending list.
 
 Noise
 -----
@@ -396,12 +396,11 @@ Records outside CI
 ------------------
 
 ``make records`` runs these on the model at tt, with the parameters of its own block
-simulations, and two transistor conversions, the one at +1.19 V below and the edge bench's
+simulations, and two transistor conversions, one at +1.19 V and one at the edge bench's
 input with chop_en low (``signoff sim records/narzoom_records.toml records over_range
-unchopped --corner tt``). The model records ran on commit 73d1e51, before the chopper was
-added. The transistor conversion at +1.19 V ran on the working tree just before that
-commit, whose circuit and bench files the commit holds unchanged. The conversion with
-chop_en low has no record yet.
+unchopped --corner tt``). They ran on 2026-12-21 on a working tree whose circuits, benches,
+controller and model are those of commit cd311b7, with chop_en high except in the unchopped
+conversion.
 
 .. list-table::
    :header-rows: 1
@@ -416,17 +415,22 @@ chop_en low has no record yet.
      - DNL 9.42 LSB, INL 18.8 LSB and 2 missing codes, all at the clamped windows beyond
        +-1.18 V
    * - Sine of 65,536 conversions, noise on
-     - SNDR 76.58 dB, SFDR 94.78 dB
+     - SNDR 83.38 dB, SFDR 94.34 dB
    * - Sine with each DAC unit redrawn from the kit's older per-device model,
        0.028/sqrt(W L), five draws made in Python
-     - SNDR 65.7 to 76.2 dB, two draws of five below 72 dB
+     - SNDR 65.9 to 80.4 dB, two draws of five below 72 dB (65.9 and 70.3 dB)
    * - One transistor conversion at +1.19 V, extracted DAC
-     - code 32632 against an ideal 32631
+     - code 32633 against an ideal 32631
+   * - One transistor conversion at the edge bench's input (x = 40.52) with chop_en low,
+       extracted DAC
+     - code 20746 against an ideal 20746, the same code as the edge bench's chopped
+       conversion at tt in the CI run of commit cd311b7
 
-The older model's unit mismatch is six times the combined models' figure and is given as a
-sensitivity, not as a row. The draws are made in Python on the model's unit values, not by
-the kit's model in ngspice. Element shuffling in the coarse DAC would answer the draws that
-miss the limit.
+The ramp runs with the noise off, where the chopper changes no code, so it reads as it did
+before the chopper was added. The older model's unit mismatch is six times the combined
+models' figure and is given as a sensitivity, not as a row. The draws are made in Python on
+the model's unit values, not by the kit's model in ngspice. Element shuffling in the coarse
+DAC would answer the draws that miss the limit.
 
 Plots
 -----
@@ -438,8 +442,8 @@ Plots
 
 .. figure:: sndr.png
 
-   Model SNDR with chop_en high at each corner, five mismatch samples and the unmatched run
-   (CI run of commit cd311b7).
+   Model SNDR at each corner: five mismatch samples with chop_en high and with chop_en low,
+   and the run without mismatch with chop_en high (CI run of commit cd311b7).
 
 .. figure:: code_error.png
 

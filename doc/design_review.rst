@@ -9,9 +9,9 @@ covers it now. Where a part is not built yet, its case stands on the pending lis
 prints. The figures in the failing cases are the review's own calculations on the plan,
 not runs of this project. R7 to R9 and the claim at the end come from a second review, of
 the first transistor-level converter and of the plan's model and noise budget, and R7's
-figures are from that converter's first CI run. R10 and R11 come from a third review, of the
-plan for the chopped first integrator, read against the circuit, controller and model as
-built.
+figures are from that converter's first CI run. R10 and R11 come from a third review, which read the plans for
+the chopped first integrator and the later additions against the circuit, controller and
+model as built. The table keeps the cases of the parts built so far.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,9 @@ built.
        in a 30-cycle scratch conversion before it lands, and the time-outs come from a
        measured sign-off run.
      - The timepoints and CPU seconds that every conversion bench prints, the scratch
-       conversions before and after the chopper and the CPU time that .ci/run prints, all
-       in the failure notes (CHOP_COST).
+       conversions before and after the chopper (3.7 % more timepoints, 12 % more CPU time)
+       and the CPU time that .ci/run prints (133 min 25 s in the CI run of commit cd311b7),
+       all in the failure notes.
    * - R11
      - x opens seven gate stages after clk rises. An output registered on the rising edge
        that moves the chopper or the DAC's elements races the end of phase 2, so charge
@@ -146,7 +147,8 @@ built.
      - chop reaches the chopper through a latch in the switch drivers that is transparent
        only while phase 1 is high, so the chopper changes state at the start of phase 1.
      - The row chop_after_phase2 on the convert bench at every corner, the least time from
-       x opening to a change of the chopper (CHOP_TIMING).
+       x opening to a change of the chopper: 10.69, 13.79 and 8.15 ns at tt, slow_cold and
+       fast_hot in the CI run of commit cd311b7.
 
 One claim was not accepted. It put the DAC unit mismatch at 0.28 %, six times the plan's
 figure, from the kit's older per-device capacitor model (2.8 % over the square root of the

@@ -134,7 +134,8 @@ Output chopper sized for its resistance
    gain 125.8 to 125.3 kHz at tt) and stay under 9 kohm at mid-rail at slow_cold.
 
 Chopper state change inside integrator 2's sampling kick
-   The chopper changes state 11 to 21 ns after x opens, at the start of phase 1, where
+   The chopper changes state 8 to 16 ns after x opens (the least of each run is 8.15 ns at
+   fast_hot, 10.69 ns at tt and 13.79 ns at slow_cold in the CI run of commit cd311b7), where
    integrator 2's sampling switches kick x1 and the summing nodes by about 60 mV for about
    100 ns. In a scratch transient of the ota1 bench at tt the change moved Cint1's charge by
    about 0.13 fC (15 uV on x1), with the same sign in either direction, against 0.14 uV for
@@ -142,6 +143,25 @@ Chopper state change inside integrator 2's sampling kick
    0.07 LSB. The latch that is transparent in phase 1 is kept, because it keeps the chopper
    out of the race with the end of phase 2. A change later in phase 1 would need a delayed
    enable and is not built.
+
+Short pulses on the chopper drive in the CI run
+   In the CI run of commit cd311b7 the chopper drive (ch) showed seven short full-swing
+   pulses in 14 conversions, 3 to 15 ns long and each at a rising clock edge: one in the
+   fine pass of the first convert input at tt (cycle 60, where chop stays +), and six while
+   reset was held (the first clock edge of the four slow_cold runs and two edges of one
+   fast_hot run). With the latch's settling at power-up they set the printed chopper changes
+   to 46 to 50 a conversion, against the 45 of the sequence. In the fine-pass case ch went
+   from 0 to 1.6 V between two timepoints 0.9 ns apart and fell back once phase 1 had risen
+   and the latch was transparent again. The same deck rerun with more nodes saved, and again with the
+   transient cut after cycle 61, showed no pulse at that edge, with the latch node steady
+   within 10 mV. A scratch deck of the phase generator, drivers and core with chop held
+   low and then high, at a 0.2 ns maximum step, kept the latch node within 60 mV of its
+   rail at every corner after its first phase 1, and ph1 and ph1b switch within 0.35 ns of
+   each other. The pulse is therefore taken as a jump of the bistable latch within one long
+   timestep, like the decision latch at reltol = 3e-3 below, and not as a race in the
+   circuit. It came with x open, so no DAC charge reached the summing nodes, and no code
+   moved. No row counts the pulses, and the convert bench prints the changes of every
+   input, so a repeat shows there.
 
 Plain auto-zero residual above 73 uV at slow_cold
    Under the ten fixed-seed mismatch samples at slow_cold, one sample of the ota1 bench reads
@@ -301,6 +321,40 @@ Solver levers on the extracted DAC
    KLU is kept, in the conversion decks only. It saves a tenth to a fifth of the CPU at the
    same timepoints, so the aim of half the cost is not met. Nearly all the time now goes on
    the 100 ns after each clock edge, and device loading is 78 % of it.
+
+Cost of the chopper
+   The chopper adds 16 MOSFETs to the first integrator and 12 to the drivers. A 30-cycle
+   scratch run of the edge deck at tt (12 cycles of reset and 18 of the conversion, the
+   first 10 fine cycles among them) took 12,554 timepoints and 81.5 CPU seconds on commit
+   6304b61 and 13,015 timepoints and 91.0 CPU seconds with the chopper, the two run side by
+   side with the convert bench at tt: 3.7 % more timepoints and 12 % more CPU time. An
+   earlier run of the same scratch deck on 6304b61, beside other simulations, took the same
+   12,554 timepoints and 121.2 CPU seconds, so the load on the machine moves the CPU time
+   far more than the chopper does. The convert bench at tt with the chopper then took 58,306
+   to 59,227 timepoints and 412 to 435 CPU seconds a conversion, with two scratch runs beside
+   it. In the CI run of commit cd311b7 a whole conversion took 56,581 to 62,792 timepoints
+   and 377 to 463 CPU seconds (fourteen conversions, every corner), against 48,700 to
+   53,300 timepoints for a conversion on the extracted DAC before the chopper. The whole
+   conversion therefore grew more than the 30-cycle scratch run shows, which holds only the
+   first 10 fine cycles and five changes of state of the 45.
+   Two levers were named for the whole run, a shorter reset before each conversion (the
+   conversion benches hold it for twelve cycles while the CMFB loops settle) and lighter
+   block simulations in the sine bench. Neither was tried in this change, because each must
+   show every code and figure unchanged at every corner before it is kept.
+
+CI time with the chopper
+   .ci/run now prints the wall time and the CPU time of the whole run, its children
+   included. The clean-clone run of commit cd311b7 took 21 min 32 s of wall time and
+   133 min 25 s of CPU time on 8 cores, its tests, both configurations and the five planted
+   faults included. Its conversion benches took 7.8 (edge), 7.8 (convert), 6.6 (mismatch)
+   and 4.0 (sar) minutes of wall time, about a third of the 30.3, 29.4, 26.3 and 12.2 minutes
+   of the sign-off run behind the earlier time-outs, and another machine of the same kind
+   took 59 min 14 s for the CI run of commit 6304b61. Time-outs taken from the fast run
+   would fail every conversion on a slow machine, so each conversion bench's time-out is
+   half again the slowest run on record, raised by the chopper's 12 %: edge 51, convert 50,
+   mismatch 45 and sar 21 minutes. On a machine with two cores the same CPU time needs
+   about 67 minutes at this machine's speed and about 185 at the slow machine's, which is
+   over CI's 120 minutes, so the cost per conversion still matters.
 
 Bench decks run outside signoff drew other mismatch
    Conversion decks copied out of signoff's run folders and run with plain ngspice, for a

@@ -66,24 +66,29 @@ def plot_spectrum(run, label, output):
 
 def plot_sndr(run, label, output):
     samples = {corner: [] for corner in CORNERS}
+    unchopped = {corner: [] for corner in CORNERS}
     nominal = {}
     with open(run / "spec" / "values.csv") as handle:
         for row in csv.DictReader(handle):
             where = row["where"].split()
             if row["row"] == "sndr" and where[0] in samples:
                 samples[where[0]].append(float(row["value"]))
+            if row["row"] == "sndr_unchopped" and where[0] in unchopped:
+                unchopped[where[0]].append(float(row["value"]))
             if row["row"] == "sndr_stretch" and where[0] in samples:
                 nominal[where[0]] = float(row["value"])
-    figure, axes = plt.subplots(figsize=(5.2, 3.0))
+    figure, axes = plt.subplots(figsize=(6.8, 3.0))
     for index, corner in enumerate(CORNERS):
         axes.plot([index] * len(samples[corner]), samples[corner], "o", markersize=4, color="C0",
                   label="mismatch sample" if index == 0 else None)
+        axes.plot([index + 0.12] * len(unchopped[corner]), unchopped[corner], "o", markersize=4,
+                  markerfacecolor="none", color="C7", label="mismatch sample, chop_en low" if index == 0 else None)
         if corner in nominal:
             axes.plot(index, nominal[corner], "s", markersize=5, color="C1", label="no mismatch" if index == 0 else None)
     axes.axhline(72, color="C3", linewidth=0.8, label="limit 72 dB")
     axes.axhline(78, color="C2", linewidth=0.8, linestyle="--", label="stretch 78 dB")
     axes.set_xticks(range(len(CORNERS)), CORNERS)
-    axes.legend(fontsize=7, loc="upper right")
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
     style(axes, f"Model SNDR over corners and samples\n{label}", "corner", "SNDR (dB)")
     save(figure, output)
 

@@ -1,6 +1,6 @@
 # narzoom
 
-narzoom is a 15-bit zoom incremental ADC macro in SKY130 for the on-die telemetry of a server processor. It digitises a differential input of up to ±1.2 V from 1.7 to 1.9 V and 0 to 100 C, 130 conversions a second from a 12.8 kHz clock. A 6-bit SAR pass on a shared MIM capacitor DAC finds the coarse code k, then a second-order CIFB incremental pass of 90 cycles resolves 11 bits across a window of four coarse LSBs around it, so Dout = (k − 2)·512 + F. The analog core is hand-written SPICE on the kit's devices, and the controller is synthesisable SystemVerilog that runs in ngspice through d_cosim with Verilator.
+narzoom is a 15-bit zoom incremental ADC macro in SKY130 for the on-die telemetry of a server processor. It digitises a differential input of up to ±1.2 V from 1.7 to 1.9 V and 0 to 100 C, 130 conversions a second from a 12.8 kHz clock. A 6-bit SAR pass on a shared MIM capacitor DAC finds the coarse code k, then a second-order CIFB incremental pass of 90 cycles resolves 11 bits across a window of four coarse LSBs around it, so Dout = (k − 2)·512 + F. The first integrator is auto-zeroed at the start of each conversion and chopped in the sequence + − − + through the fine pass, so the error that auto-zero leaves behind cancels in F. The chopper is on while the input chop_en is high, which is normal operation. The analog core is hand-written SPICE on the kit's devices, and the controller is synthesisable SystemVerilog that runs in ngspice through d_cosim with Verilator.
 
 ```
  vinp,vinn ──► DAC (2 x 64 MIM units, switches) ──┬──► integrator 1 (OTA1) ──► integrator 2 (OTA2) ──┐
@@ -18,37 +18,40 @@ Build everything, then convert an input on the real-number model with ideal para
     make
     make convert VIN=0.25
 
-`make convert VIN="0.25 -0.8" PARAMS=file` converts several inputs, with a parameter file that a sine or convert bench wrote from its block simulations. One conversion on transistors, with the drawn DAC extracted, prints `code_1` beside `ideal_1`. The edge bench took 22 to 25 minutes of wall time at each corner in the CI run of commit 73d1e51:
+`make convert VIN="0.25 -0.8" PARAMS=file` converts several inputs, with a parameter file that a sine or convert bench wrote from its block simulations. One conversion on transistors, with the drawn DAC extracted, prints `code_1` beside `ideal_1`. The edge bench took 7.4 to 7.8 minutes of wall time at each corner in the CI run of commit cd311b7, and about three times as long on slower machines of the same kind:
 
     signoff sim signoff/narzoom.toml edge --corner tt
 
 ## Results
 
-These figures come from the CI run of commit 73d1e51 on a clean clone, on 2026-12-21. It passed its tests (153 passed, 2 listed misses) and ended SIGNOFF OPEN for narzoom, whose one open item is on the pending list, and SIGNOFF PASS for narzoom_dac, in 50 min 36 s. Transistor rows ran with the drawn DAC extracted and every other block as its schematic, and the model rows ran on parameters from block simulations at the same corner. doc/datasheet.rst has every corner, the noise estimates and the plots.
+These figures come from the CI run of commit cd311b7 on a clean clone, on 2026-12-21. It passed its tests (170 passed, 2 listed misses) and ended SIGNOFF OPEN for narzoom, whose one open row is on the pending list, and SIGNOFF PASS for narzoom_dac, in 21 min 32 s of wall time and 133 min 25 s of CPU time. Every row ran with chop_en high, except the one that names chop_en low. Transistor rows ran with the drawn DAC extracted and every other block as its schematic, and the model rows ran on parameters from block simulations at the same corner. doc/datasheet.rst has every corner, the noise estimates and the plots.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
-| SNDR, 1.62 Vpp 0.49 Hz sine, five mismatch samples a corner | at least 72 dB | 73.95 dB | fast_hot | model |
-| SNDR with the comparator offset forced to ±24 mV | at least 72 dB | 75.32 dB | fast_hot | model |
-| SNDR stretch, without mismatch | at least 78 dB | 75.47 dB, not met (stretch) | fast_hot | model |
-| SFDR stretch, without mismatch | at least 86 dB | 91.9 dB | fast_hot | model |
-| model against transistors, three DC inputs, noise off | at most 8 LSB | 3 LSB | tt | model, transistors |
-| DC code error, three inputs inside ±1.1 V | at most 32 LSB | 2 LSB | tt | transistors |
+| SNDR, 1.62 Vpp 0.49 Hz sine, five mismatch samples a corner | at least 72 dB | 78.41 dB | fast_hot | model |
+| the same with chop_en low | at least 72 dB | 74.03 dB | fast_hot | model |
+| SNDR with the comparator offset forced to ±24 mV | at least 72 dB | 82.77 dB | fast_hot | model |
+| SNDR stretch, without mismatch | at least 78 dB | 82.81 dB | fast_hot | model |
+| SFDR stretch, without mismatch | at least 86 dB | 94.3 dB | fast_hot | model |
+| model against transistors, three DC inputs, noise off | at most 8 LSB | 1 LSB | tt | model, transistors |
+| DC code error, three inputs inside ±1.1 V | at most 32 LSB | 1 LSB | tt | transistors |
 | code error beside a coarse transition | at most 64 LSB | 0 | every corner | transistors |
 | SAR code error in test mode | at most 1 coarse LSB | 0 | every corner | transistors |
-| DC code error under mismatch, two samples | at most 32 LSB | 1 LSB | tt | transistors |
-| supply current | at most 25 uA | 5.87 uA | tt | transistors |
+| DC code error under mismatch, two samples | at most 32 LSB | 3 LSB | tt | transistors |
+| supply current | at most 25 uA | 5.88 uA | tt | transistors |
+| time from x opening at the end of phase 2 to a change of the chopper | at least 0 ns | 8.15 ns | fast_hot | transistors |
 | DAC level error, 65 levels | at most 8 LSB | 2.50 LSB | fast_hot | drawn DAC |
-| OTA1 and OTA2 DC gain | at least 72 dB | 86.0 and 84.7 dB | slow_cold | schematic |
+| OTA1 and OTA2 DC gain | at least 72 dB | 85.9 and 84.7 dB | slow_cold | schematic |
 | CMFB phase margins | at least 50 deg | 87.9 deg | fast_hot | schematic |
-| integrator loop phase margins | at least 60 deg | 89.0 deg | fast_hot | schematic |
+| integrator loop phase margins, chopper switches in the loop | at least 60 deg | 89.0 deg | fast_hot | schematic |
 | bias start-up | at most 100 us | 1.74 us | slow_cold | schematic |
 | comparator offset sigma, 30 samples | at most 8 mV | 2.48 mV | tt | schematic |
-| auto-zero residual, ten samples | at most 73 uV | 6.31 uV | tt | schematic |
-| controller bench around the model, failed checks | 0 | 1, not met | | RTL |
+| auto-zero residual, chopper in its + state, ten samples | at most 73 uV | 4.70 uV | tt | schematic |
+| mean auto-zero residual of the two chopper states, ten samples | at most 7.3 uV | 0.36 uV | tt | schematic |
+| controller bench around the model, failed checks | 0 | 1 of 211,934, not met | | RTL |
 | reset test, unknown outputs | 0 | 0 | | RTL |
 | routed controller, violations | 0 | 0 | | layout |
-| routed controller, hold slack at the slow and fast corners | at least 0 | 0.319 and 0.116 ns | | layout |
+| routed controller, hold slack at the slow and fast corners | at least 0 | 0.354 and 0.142 ns | | layout |
 
 The one open row is the controller bench's check at exactly −1.2 V, where it expects code 0 and reads 1 with the model's ideal parameters. The pending list gives its attempts. Noise figures and every SNDR are estimates from .noise and kT/C, because ngspice has no periodic noise analysis. The controller's own current, 0.77 uA from the routed flow's power at 12.8 kHz, is not in the transistor figure. Crossings of the supply, temperature and passive ranges are in doc/crossings.rst.
 
@@ -68,7 +71,7 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make records` | the long model records (a ramp for DNL and INL, a long sine, the older capacitor mismatch model) and one transistor conversion at +1.19 V, outside CI |
+| `make records` | the long model records (a ramp for DNL and INL, a long sine, the older capacitor mismatch model) and two transistor conversions outside CI, one at +1.19 V and the edge bench's input with chop_en low |
 | `make plots PLOT_RUN=folder PLOT_LABEL=name` | redraws the datasheet's plots from a sign-off run's output folder |
 | `make flow` and `make controller-picture` | the controller through the stock OpenROAD flow, and its layout picture |
 | `make picture` | redraws doc/dac_layout.png from the GDS with KLayout's Python module |
