@@ -121,6 +121,13 @@ XK2 holdb holdf vdd vss dr_inv
 XK3 holdf hold ph1b ph1 vdd vss dr_tg
 XK4 holdb ch vdd vss dr_inv4
 XK5 holdf chb vdd vss dr_inv4
+
+* wire estimates inside the latch
+* Without them the latch nodes held only their devices' capacitance, and whole-converter
+* runs let the held state jump to the other rail within one 0.9 ns timestep.
+CWK1 hold vss 2f
+CWK2 holdb vss 2f
+CWK3 holdf vss 2f
 .ends drivers
 
 * AND gate with one output, for an internal enable

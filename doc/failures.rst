@@ -144,24 +144,24 @@ Chopper state change inside integrator 2's sampling kick
    out of the race with the end of phase 2. A change later in phase 1 would need a delayed
    enable and is not built.
 
-Short pulses on the chopper drive in the CI run
+Chopper latch jumped between two timepoints
    In the CI run of commit cd311b7 the chopper drive (ch) showed seven short full-swing
    pulses in 14 conversions, 3 to 15 ns long and each at a rising clock edge: one in the
    fine pass of the first convert input at tt (cycle 60, where chop stays +), and six while
    reset was held (the first clock edge of the four slow_cold runs and two edges of one
-   fast_hot run). With the latch's settling at power-up they set the printed chopper changes
-   to 46 to 50 a conversion, against the 45 of the sequence. In the fine-pass case ch went
-   from 0 to 1.6 V between two timepoints 0.9 ns apart and fell back once phase 1 had risen
-   and the latch was transparent again. The same deck rerun with more nodes saved, and again with the
-   transient cut after cycle 61, showed no pulse at that edge, with the latch node steady
-   within 10 mV. A scratch deck of the phase generator, drivers and core with chop held
-   low and then high, at a 0.2 ns maximum step, kept the latch node within 60 mV of its
-   rail at every corner after its first phase 1, and ph1 and ph1b switch within 0.35 ns of
-   each other. The pulse is therefore taken as a jump of the bistable latch within one long
-   timestep, like the decision latch at reltol = 3e-3 below, and not as a race in the
-   circuit. It came with x open, so no DAC charge reached the summing nodes, and no code
-   moved. No row counts the pulses, and the convert bench prints the changes of every
-   input, so a repeat shows there.
+   fast_hot run). A second clean-clone CI run of the next commit repeated all seven. The
+   fine-pass case, rerun from its deck with more nodes saved and with signoff's start-up
+   file beside it (without that file the pulse did not appear, as with the mismatch draws
+   below), showed the latch node rising from 0 to 1.44 V between two timepoints 0.88 ns
+   apart, with its input low and ph1 and ph1b still, and falling back once phase 1 made the
+   latch transparent. No path in the circuit can do that, and a scratch deck of the phase
+   generator, drivers and core at a 0.2 ns maximum step kept the latch node within 60 mV of
+   its rail at every corner in both states. The solver had jumped the bistable latch within
+   one long step, as it did the decision latch at reltol = 3e-3 below. The latch's internal
+   nodes had no wire estimate and held only their devices' capacitance. With 2 fF of wire
+   estimate on each of them, the reruns of the tt and fast_hot conversions showed no pulse
+   and the same codes, and the slow_cold one kept only the pulse at the first clock edge
+   after power-up, while reset is held. The pulses came with x open and moved no code.
 
 Plain auto-zero residual above 73 uV at slow_cold
    Under the ten fixed-seed mismatch samples at slow_cold, one sample of the ota1 bench reads
