@@ -147,7 +147,7 @@ and 32767 without wrapping.
 Results
 -------
 
-Every figure below comes from the CI run of commit cd311b7 on a clean clone (2026-12-21,
+Every figure below comes from the CI run of commit 372dd13 on a clean clone (2026-12-21,
 ``signoff run`` of both configurations), except where a row names a record made outside CI.
 The source column says where a figure comes from: transistors with the drawn DAC extracted
 and every other block as its schematic, a block schematic alone, the drawn DAC alone, the
@@ -198,7 +198,7 @@ chop_en high in every row except the one that names chop_en low.
      - <= 32 LSB
      - 1 LSB
      - 1 LSB
-     - 2 LSB
+     - 1 LSB
      - transistors, extracted DAC
    * - Code error beside a coarse transition (x = 40.52)
      - <= 64 LSB
@@ -221,9 +221,9 @@ chop_en high in every row except the one that names chop_en low.
    * - Least time from the DAC leaving the summing nodes (x opening at the end of phase 2)
        to a change of the chopper, three DC conversions
      - >= 0 ns
-     - 10.69 ns
-     - 13.79 ns
-     - 8.15 ns
+     - 11.17 ns
+     - 18.50 ns
+     - 10.59 ns
      - transistors, extracted DAC
    * - Model against transistors on the three DC inputs, noise off
      - <= 8 LSB
@@ -424,7 +424,7 @@ conversion.
    * - One transistor conversion at the edge bench's input (x = 40.52) with chop_en low,
        extracted DAC
      - code 20746 against an ideal 20746, the same code as the edge bench's chopped
-       conversion at tt in the CI run of commit cd311b7
+       conversion at tt in the CI run of commit 372dd13
 
 The ramp runs with the noise off, where the chopper changes no code, so it reads as it did
 before the chopper was added. The older model's unit mismatch is six times the combined
@@ -438,17 +438,17 @@ Plots
 .. figure:: spectrum.png
 
    Spectrum of the model's sine record at tt without mismatch, chop_en high (CI run of
-   commit cd311b7).
+   commit 372dd13).
 
 .. figure:: sndr.png
 
    Model SNDR at each corner: five mismatch samples with chop_en high and with chop_en low,
-   and the run without mismatch with chop_en high (CI run of commit cd311b7).
+   and the run without mismatch with chop_en high (CI run of commit 372dd13).
 
 .. figure:: code_error.png
 
    Code error against input: a model sweep at tt with the noise off, and the transistor
-   conversions of the convert and edge benches at every corner (CI run of commit cd311b7).
+   conversions of the convert and edge benches at every corner (CI run of commit 372dd13).
 
 .. figure:: dac_layout.png
 

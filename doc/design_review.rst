@@ -147,8 +147,8 @@ model as built. The table keeps the cases of the parts built so far.
      - chop reaches the chopper through a latch in the switch drivers that is transparent
        only while phase 1 is high, so the chopper changes state at the start of phase 1.
      - The row chop_after_phase2 on the convert bench at every corner, the least time from
-       x opening to a change of the chopper: 10.69, 13.79 and 8.15 ns at tt, slow_cold and
-       fast_hot in the CI run of commit cd311b7.
+       x opening to a change of the chopper: 11.17, 18.50 and 10.59 ns at tt, slow_cold and
+       fast_hot in the CI run of commit 372dd13.
 
 One claim was not accepted. It put the DAC unit mismatch at 0.28 %, six times the plan's
 figure, from the kit's older per-device capacitor model (2.8 % over the square root of the

@@ -134,8 +134,8 @@ Output chopper sized for its resistance
    gain 125.8 to 125.3 kHz at tt) and stay under 9 kohm at mid-rail at slow_cold.
 
 Chopper state change inside integrator 2's sampling kick
-   The chopper changes state 8 to 16 ns after x opens (the least of each run is 8.15 ns at
-   fast_hot, 10.69 ns at tt and 13.79 ns at slow_cold in the CI run of commit cd311b7), where
+   The chopper changes state 10 to 19 ns after x opens (the least of each corner is 10.59 ns
+   at fast_hot, 11.17 ns at tt and 18.50 ns at slow_cold in the CI run of commit 372dd13), where
    integrator 2's sampling switches kick x1 and the summing nodes by about 60 mV for about
    100 ns. In a scratch transient of the ota1 bench at tt the change moved Cint1's charge by
    about 0.13 fC (15 uV on x1), with the same sign in either direction, against 0.14 uV for
@@ -354,7 +354,9 @@ CI time with the chopper
    half again the slowest run on record, raised by the chopper's 12 %: edge 51, convert 50,
    mismatch 45 and sar 21 minutes. On a machine with two cores the same CPU time needs
    about 67 minutes at this machine's speed and about 185 at the slow machine's, which is
-   over CI's 120 minutes, so the cost per conversion still matters.
+   over CI's 120 minutes, so the cost per conversion still matters. The clean-clone run of
+   commit 372dd13, with the chopper latch's wire estimates, took 19 min 4 s of wall time and
+   115 min 34 s of CPU time, its conversion benches 6.0 to 6.6 minutes each.
 
 Bench decks run outside signoff drew other mismatch
    Conversion decks copied out of signoff's run folders and run with plain ngspice, for a

@@ -18,13 +18,13 @@ Build everything, then convert an input on the real-number model with ideal para
     make
     make convert VIN=0.25
 
-`make convert VIN="0.25 -0.8" PARAMS=file` converts several inputs, with a parameter file that a sine or convert bench wrote from its block simulations. One conversion on transistors, with the drawn DAC extracted, prints `code_1` beside `ideal_1`. The edge bench took 7.4 to 7.8 minutes of wall time at each corner in the CI run of commit cd311b7, and about three times as long on slower machines of the same kind:
+`make convert VIN="0.25 -0.8" PARAMS=file` converts several inputs, with a parameter file that a sine or convert bench wrote from its block simulations. One conversion on transistors, with the drawn DAC extracted, prints `code_1` beside `ideal_1`. The edge bench took 6.1 to 6.6 minutes of wall time at each corner in the CI run of commit 372dd13, and about three times as long on slower machines of the same kind:
 
     signoff sim signoff/narzoom.toml edge --corner tt
 
 ## Results
 
-These figures come from the CI run of commit cd311b7 on a clean clone, on 2026-12-21. It passed its tests (170 passed, 2 listed misses) and ended SIGNOFF OPEN for narzoom, whose one open row is on the pending list, and SIGNOFF PASS for narzoom_dac, in 21 min 32 s of wall time and 133 min 25 s of CPU time. Every row ran with chop_en high, except the one that names chop_en low. Transistor rows ran with the drawn DAC extracted and every other block as its schematic, and the model rows ran on parameters from block simulations at the same corner. doc/datasheet.rst has every corner, the noise estimates and the plots.
+These figures come from the CI run of commit 372dd13 on a clean clone, on 2026-12-21. It passed its tests (170 passed, 2 listed misses) and ended SIGNOFF OPEN for narzoom, whose one open row is on the pending list, and SIGNOFF PASS for narzoom_dac, in 19 min 4 s of wall time and 115 min 34 s of CPU time. The run of commit cd311b7, before the chopper latch had its wire estimates, gave the same figures except the chopper timing (8.15 ns worst) and one DC code at fast_hot (2 LSB). Every row ran with chop_en high, except the one that names chop_en low. Transistor rows ran with the drawn DAC extracted and every other block as its schematic, and the model rows ran on parameters from block simulations at the same corner. doc/datasheet.rst has every corner, the noise estimates and the plots.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ These figures come from the CI run of commit cd311b7 on a clean clone, on 2026-1
 | SAR code error in test mode | at most 1 coarse LSB | 0 | every corner | transistors |
 | DC code error under mismatch, two samples | at most 32 LSB | 3 LSB | tt | transistors |
 | supply current | at most 25 uA | 5.88 uA | tt | transistors |
-| time from x opening at the end of phase 2 to a change of the chopper | at least 0 ns | 8.15 ns | fast_hot | transistors |
+| time from x opening at the end of phase 2 to a change of the chopper | at least 0 ns | 10.59 ns | fast_hot | transistors |
 | DAC level error, 65 levels | at most 8 LSB | 2.50 LSB | fast_hot | drawn DAC |
 | OTA1 and OTA2 DC gain | at least 72 dB | 85.9 and 84.7 dB | slow_cold | schematic |
 | CMFB phase margins | at least 50 deg | 87.9 deg | fast_hot | schematic |
