@@ -379,10 +379,11 @@ parameters and a frozen error of 15 mV rms, the chopped codes follow the frozen 
 slope of 7.3e-5 (about 1/13,700), against one to one with chop_en low. That is below the
 1/4005 that the ramp weights alone leave, because the integrator state at the end of the
 conversion cancels part of the rest. The test test_chop_cancels_the_frozen_error in
-tests/test_model.py holds the slope below 1/4005, and the figure of 7.3e-5 comes from a run
-of the model on 20,000 inputs with the same parameters. In the sine runs without mismatch,
-the chopper raises the SNDR from 77.25 to 83.32 dB at tt, from 79.35 to 84.10 dB at
-slow_cold and from 75.49 to 82.81 dB at fast_hot.
+tests/test_model.py holds the slope below 1/4005, and the figure of 7.3e-5 comes from a
+scratch run, outside CI, of the model and controller of commit b64e548 on 20,000 inputs
+across +-1.1 V with the same parameters. In the sine runs without mismatch of the CI run of
+commit 372dd13, the chopper raises the SNDR from 77.25 to 83.32 dB at tt, from 79.35 to
+84.10 dB at slow_cold and from 75.49 to 82.81 dB at fast_hot.
 
 Mismatch
 --------

@@ -164,9 +164,10 @@ Chopper latch jumped between two timepoints
    after power-up, while reset is held. The pulses came with x open and moved no code.
 
 Plain auto-zero residual above 73 uV at slow_cold
-   Under the ten fixed-seed mismatch samples at slow_cold, one sample of the ota1 bench reads
-   86.8 uV of plain (unchopped) residual with the chopper in place, and 74.2 uV on the
-   circuit before the chopper (other draws, because devices were added). The
+   Under the ten fixed-seed mismatch samples at slow_cold (ota1 bench at slow_cold with ten
+   samples, while designing), one sample reads 86.8 uV of plain (unchopped) residual with
+   the chopper in place, and 74.2 uV on commit 6304b61, before the chopper (other draws,
+   because devices were added). The
    autozero_residual row is judged at tt, where the worst sample reads 4.7 uV. The chopped
    residual of the same sample is 0.35 uV, and in the unchopped mode the residual is a
    static offset of about 1.2 LSB.
@@ -330,11 +331,12 @@ Cost of the chopper
    side with the convert bench at tt: 3.7 % more timepoints and 12 % more CPU time. An
    earlier run of the same scratch deck on 6304b61, beside other simulations, took the same
    12,554 timepoints and 121.2 CPU seconds, so the load on the machine moves the CPU time
-   far more than the chopper does. The convert bench at tt with the chopper then took 58,306
-   to 59,227 timepoints and 412 to 435 CPU seconds a conversion, with two scratch runs beside
-   it. In the CI run of commit cd311b7 a whole conversion took 56,581 to 62,792 timepoints
+   far more than the chopper does. The convert bench at tt (signoff sim on the working tree
+   of commit cd311b7) then took 58,306 to 59,227 timepoints and 412 to 435 CPU seconds a
+   conversion, with two scratch runs beside it. In the CI run of commit cd311b7 a whole conversion took 56,581 to 62,792 timepoints
    and 377 to 463 CPU seconds (fourteen conversions, every corner), against 48,700 to
-   53,300 timepoints for a conversion on the extracted DAC before the chopper. The whole
+   53,300 timepoints for a conversion on the extracted DAC on commit f1245d4, before the
+   chopper. The whole
    conversion therefore grew more than the 30-cycle scratch run shows, which holds only the
    first 10 fine cycles and five changes of state of the 45.
    Two levers were named for the whole run, a shorter reset before each conversion (the
@@ -350,9 +352,10 @@ CI time with the chopper
    and 4.0 (sar) minutes of wall time, about a third of the 30.3, 29.4, 26.3 and 12.2 minutes
    of the sign-off run behind the earlier time-outs, and another machine of the same kind
    took 59 min 14 s for the CI run of commit 6304b61. Time-outs taken from the fast run
-   would fail every conversion on a slow machine, so each conversion bench's time-out is
-   half again the slowest run on record, raised by the chopper's 12 %: edge 51, convert 50,
-   mismatch 45 and sar 21 minutes. On a machine with two cores the same CPU time needs
+   would fail every conversion on a slow machine, so each conversion bench's time-out stays
+   half again its wall time in the slowest whole sign-off run on record: edge 46, convert 45,
+   mismatch 40 and sar 19 minutes. With the chopper's 12 % a conversion on that machine would
+   use about three quarters of its time-out, not two thirds. On a machine with two cores the same CPU time needs
    about 67 minutes at this machine's speed and about 185 at the slow machine's, which is
    over CI's 120 minutes, so the cost per conversion still matters. The clean-clone run of
    commit 372dd13, with the chopper latch's wire estimates, took 19 min 4 s of wall time and
@@ -459,6 +462,12 @@ FFT known answers move with the sine's phase
 
 Controller flow
 ---------------
+
+chop_en left out of the flow's input budget
+   The flow's constraints listed the inputs by name (rst_n, test_mode and dec), so the new
+   input chop_en got no input delay and no driving cell and was not timed as an input. The
+   list was found short by reading the constraints when chop_en was added, before any flow
+   run. It now names chop_en, and the flow bench times it like the other inputs.
 
 Hold missed on the reset after the clock tree
    In the first flow run (scratch, before commit 73d1e51), two endpoints missed hold right

@@ -634,10 +634,10 @@ module tb_narzoom_ctrl;
     begin_case("chop");
 
     // Spell out + - - + from cycle 8 and + throughout
-    chopped = "++++++++";
-    steady = "++++++++";
-    for (int j = 0; j < CYCLES - 8; j++) begin
-      chopped = {chopped, (j % 4 == 1 || j % 4 == 2) ? "-" : "+"};
+    chopped = "";
+    steady = "";
+    for (int c = 0; c < CYCLES; c++) begin
+      chopped = {chopped, crossed(c, 1'b1) ? "-" : "+"};
       steady = {steady, "+"};
     end
     check(chopped.substr(8, 15) == "+--++--+" && chopped.substr(96, 97) == "+-",
