@@ -13,6 +13,7 @@ import post_convert
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 INPUTS = [-0.8511, 0.0207, 0.9374]
 CURRENTS = ["supply_ua", "refp_ua", "refn_ua"]
+LEGS = [f"xcore.xdrv.xg{group}.bit" for group in (0, 1, 2, 6)] + [f"xcore.xdrv.xu{element}.bit" for element in range(7)]
 OVER_RANGE = [-1.3, -1.25, -1.2, -1.19, 1.19, 1.2, 1.25, 1.3]
 
 DECK = """* narzoom conversion of one DC input
@@ -24,6 +25,7 @@ Vinp vinp_src 0 {{vcm + vin/2}}
 Vinn vinn_src 0 {{vcm - vin/2}}
 Vmode test_mode_src 0 0
 Vchop chop_en_src 0 {{vdd}}
+Vdem dem_en_src 0 {{vdd}}
 Vreset rst_src 0 pwl(0 0 {{12.25*period}} 0 {{12.25*period + 5n}} {{vdd}})
 {run}
 .end
@@ -124,6 +126,16 @@ def main():
         befores.append(before)
     print(f"chop_after_phase2_ns = {min(afters) * 1e9:.2f}")
     print(f"chop_before_phase2_ns = {min(befores) * 1e9:.1f}")
+
+    # last move of a leg's selected bit against the start of phase 2, in every conversion
+    margins = []
+    for number, folder in enumerate(folders, start=1):
+        table = measure.read_table(folder / "legs.txt", ["time", "vdd", "xcore.ph2"] + LEGS)
+        moves, margin = measure.leg_timing(table, table["vdd"][-1], "xcore.ph2", LEGS)
+        print(f"leg_moves_{number} = {moves}")
+        print(f"leg_before_phase2_ns_{number} = {margin * 1e9:.2f}")
+        margins.append(margin)
+    print(f"leg_before_phase2_ns = {min(margins) * 1e9:.2f}")
 
     for name in CURRENTS:
         print(f"{name} = {sum(c[name] for c in currents) / len(currents):.4f}")

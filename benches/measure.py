@@ -191,3 +191,32 @@ def chop_timing(table, vdd, switch="x", chop="ch", least=CHOP_CHANGES):
     if not after or not before:
         raise MeasureError("no chopper change lies between two phase 2 intervals")
     return len(changes), min(after), min(before)
+
+
+LEG_MOVES = 40
+
+
+def leg_timing(table, vdd, phase, legs, least=LEG_MOVES):
+    """Moves of the legs' selected bits and the least time from a move to the start of phase 2.
+
+    A move inside phase 2 counts as the negative time since phase 2 began. Moves before the
+    first phase 2 belong to power-up and are left out.
+    """
+    edges = crossings(table, phase, 0.5 * vdd)
+    rises = [time for time, rising in edges if rising]
+    if not rises:
+        raise MeasureError(f"{phase} never rises")
+    moves = sorted(time for leg in legs for time, _ in crossings(table, leg, 0.5 * vdd) if time > rises[0])
+    if len(moves) < least:
+        raise MeasureError(f"the legs moved {len(moves)} times, at least {least} expected")
+    margins = []
+    for move in moves:
+        earlier = [(time, rising) for time, rising in edges if time <= move]
+        later = [time for time in rises if time > move]
+        if earlier and earlier[-1][1]:
+            margins.append(-(move - earlier[-1][0]))
+        elif later:
+            margins.append(later[0] - move)
+    if not margins:
+        raise MeasureError("no leg moved ahead of a phase 2")
+    return len(moves), min(margins)

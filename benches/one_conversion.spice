@@ -9,6 +9,7 @@
 .control
 set num_threads=1
 save vdd vinp_src vinn_src valid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 i(vsupply) i(vrefp_src) i(vrefn_src) xcore.x xcore.ch
++ xcore.ph2 xcore.xdrv.xg0.bit xcore.xdrv.xg1.bit xcore.xdrv.xg2.bit xcore.xdrv.xg6.bit xcore.xdrv.xu0.bit xcore.xdrv.xu1.bit xcore.xdrv.xu2.bit xcore.xdrv.xu3.bit xcore.xdrv.xu4.bit xcore.xdrv.xu5.bit xcore.xdrv.xu6.bit
 tran 4.8828125u 8.9453125m 0 10u
 rusage trantime tranpoints > rusage.txt
 
@@ -28,6 +29,9 @@ set wr_vecnames
 
 * top-plate switch and chopper drive at every timepoint, for the chopper's timing
 wrdata chop.txt vdd xcore.x xcore.ch
+
+* each leg's selected bit and phase 2 at every timepoint, for the legs' timing
+wrdata legs.txt vdd xcore.ph2 xcore.xdrv.xg0.bit xcore.xdrv.xg1.bit xcore.xdrv.xg2.bit xcore.xdrv.xg6.bit xcore.xdrv.xu0.bit xcore.xdrv.xu1.bit xcore.xdrv.xu2.bit xcore.xdrv.xu3.bit xcore.xdrv.xu4.bit xcore.xdrv.xu5.bit xcore.xdrv.xu6.bit
 
 * outputs on a grid of period/16 for the code readout
 linearize vinp_src vinn_src vdd valid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14

@@ -7,6 +7,7 @@ Vinp vinp_src 0 {vcm + vin/2}
 Vinn vinn_src 0 {vcm - vin/2}
 Vmode test_mode_src 0 0
 Vchop chop_en_src 0 {vdd}
+Vdem dem_en_src 0 {vdd}
 
 * reset held for twelve cycles after power-up, while the CMFB loops settle
 Vreset rst_src 0 pwl(0 0 {12.25*period} 0 {12.25*period + 5n} {vdd})

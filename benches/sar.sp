@@ -28,6 +28,7 @@ Vreset rst_src 0 pwl(0 0 {1.25*period} 0 {1.25*period + 5n} {vdd}
 + {50.75*period} {vdd} {50.75*period + 5n} 0 {51.25*period} 0 {51.25*period + 5n} {vdd})
 Vmode test_mode_src 0 {vdd}
 Vchop chop_en_src 0 {vdd}
+Vdem dem_en_src 0 {vdd}
 
 * Solve with KLU, as in a whole conversion
 .options klu

@@ -58,9 +58,12 @@ XP a onb b vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 .ends dr_tg
 
 .subckt drivers vdd vss samp sar fine az dec chop
-+ lo0 lo1 lo2 lo3 lo4 lo5 lo6 hi0 hi1 hi2 hi3 hi4 hi5 hi6 ph1 ph1b ph2 ph1e
-+ vs vsb p0 pb0 n0 nb0 p1 pb1 n1 nb1 p2 pb2 n2 nb2 p3 pb3 n3 nb3 p4 pb4 n4 nb4
-+ p5 pb5 n5 nb5 p6 pb6 n6 nb6 m mb t tb x xb s1 s1b s2 s2b fp fpb fn fnb aze azeb sel selb
++ lo0 lo1 lo2 lo6 hi0 hi1 hi2 hi6 ul0 ul1 ul2 ul3 ul4 ul5 ul6 uh0 uh1 uh2 uh3 uh4 uh5 uh6
++ ph1 ph1b ph2 ph1e
++ vs vsb p0 pb0 n0 nb0 p1 pb1 n1 nb1 p2 pb2 n2 nb2
++ up0 upb0 un0 unb0 up1 upb1 un1 unb1 up2 upb2 un2 unb2 up3 upb3 un3 unb3
++ up4 upb4 un4 unb4 up5 upb5 un5 unb5 up6 upb6 un6 unb6
++ p6 pb6 n6 nb6 m mb t tb x xb s1 s1b s2 s2b fp fpb fn fnb aze azeb sel selb
 + ch chb
 
 * decision in both polarities
@@ -84,9 +87,17 @@ XS samp ph1 vs vsb vdd vss dr_and2
 XG0 lo0 hi0 decr decb ref p0 pb0 n0 nb0 vdd vss dr_group
 XG1 lo1 hi1 decr decb ref p1 pb1 n1 nb1 vdd vss dr_group
 XG2 lo2 hi2 decr decb ref p2 pb2 n2 nb2 vdd vss dr_group
-XG3 lo3 hi3 decr decb ref p3 pb3 n3 nb3 vdd vss dr_group
-XG4 lo4 hi4 decr decb ref p4 pb4 n4 nb4 vdd vss dr_group
-XG5 lo5 hi5 decr decb ref p5 pb5 n5 nb5 vdd vss dr_group
+
+* upper elements
+* The controller sets each element's bit of both levels on the falling edge, before phase 2,
+* so the decision still picks the level directly, as for the binary groups.
+XU0 ul0 uh0 decr decb ref up0 upb0 un0 unb0 vdd vss dr_group
+XU1 ul1 uh1 decr decb ref up1 upb1 un1 unb1 vdd vss dr_group
+XU2 ul2 uh2 decr decb ref up2 upb2 un2 unb2 vdd vss dr_group
+XU3 ul3 uh3 decr decb ref up3 upb3 un3 unb3 vdd vss dr_group
+XU4 ul4 uh4 decr decb ref up4 upb4 un4 unb4 vdd vss dr_group
+XU5 ul5 uh5 decr decb ref up5 upb5 un5 unb5 vdd vss dr_group
+XU6 ul6 uh6 decr decb ref up6 upb6 un6 unb6 vdd vss dr_group
 
 * extra unit: a normal unit in the fine pass, parked at vcm in the SAR pass
 XX0 ref sarb refx vdd vss dr_and2x

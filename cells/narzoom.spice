@@ -1,7 +1,7 @@
 * narzoom analog core
 
 .subckt narzoom vdd vss vinp vinn vrefp vrefn vcm clk samp sar fine az
-+ lo0 lo1 lo2 lo3 lo4 lo5 lo6 hi0 hi1 hi2 hi3 hi4 hi5 hi6 dec chop
++ lo0 lo1 lo2 lo6 hi0 hi1 hi2 hi6 ul0 ul1 ul2 ul3 ul4 ul5 ul6 uh0 uh1 uh2 uh3 uh4 uh5 uh6 dec chop
 
 * bias
 XBIAS vdd vss ib1 ib2 bias
@@ -9,14 +9,19 @@ XBIAS vdd vss ib1 ib2 bias
 * clock phases and switch drivers
 XPH vdd vss clk sar ph1 ph1b ph2 ph2b ph1e ph1eb stb phases
 XDRV vdd vss samp sar fine az dec chop
-+ lo0 lo1 lo2 lo3 lo4 lo5 lo6 hi0 hi1 hi2 hi3 hi4 hi5 hi6 ph1 ph1b ph2 ph1e
-+ vs vsb p0 pb0 n0 nb0 p1 pb1 n1 nb1 p2 pb2 n2 nb2 p3 pb3 n3 nb3 p4 pb4 n4 nb4
-+ p5 pb5 n5 nb5 p6 pb6 n6 nb6 m mb t tb x xb s1 s1b s2 s2b fp fpb fn fnb aze azeb sel selb
++ lo0 lo1 lo2 lo6 hi0 hi1 hi2 hi6 ul0 ul1 ul2 ul3 ul4 ul5 ul6 uh0 uh1 uh2 uh3 uh4 uh5 uh6
++ ph1 ph1b ph2 ph1e
++ vs vsb p0 pb0 n0 nb0 p1 pb1 n1 nb1 p2 pb2 n2 nb2
++ up0 upb0 un0 unb0 up1 upb1 un1 unb1 up2 upb2 un2 unb2 up3 upb3 un3 unb3
++ up4 upb4 un4 unb4 up5 upb5 un5 unb5 up6 upb6 un6 unb6
++ p6 pb6 n6 nb6 m mb t tb x xb s1 s1b s2 s2b fp fpb fn fnb aze azeb sel selb
 + ch chb drivers
 
 * capacitor DAC
 XDAC vdd vss vinp vinn vrefp vrefn vcm tp tn sp sn vs vsb
-+ p0 pb0 n0 nb0 p1 pb1 n1 nb1 p2 pb2 n2 nb2 p3 pb3 n3 nb3 p4 pb4 n4 nb4 p5 pb5 n5 nb5
++ p0 pb0 n0 nb0 p1 pb1 n1 nb1 p2 pb2 n2 nb2
++ up0 upb0 un0 unb0 up1 upb1 un1 unb1 up2 upb2 un2 unb2 up3 upb3 un3 unb3
++ up4 upb4 un4 unb4 up5 upb5 un5 unb5 up6 upb6 un6 unb6
 + p6 pb6 n6 nb6 m mb t tb x xb
 + dac
 
@@ -62,18 +67,34 @@ CWP2 p2 vss 14f
 CWPB2 pb2 vss 14f
 CWN2 n2 vss 14f
 CWNB2 nb2 vss 14f
-CWP3 p3 vss 16f
-CWPB3 pb3 vss 16f
-CWN3 n3 vss 16f
-CWNB3 nb3 vss 16f
-CWP4 p4 vss 18f
-CWPB4 pb4 vss 18f
-CWN4 n4 vss 18f
-CWNB4 nb4 vss 18f
-CWP5 p5 vss 21f
-CWPB5 pb5 vss 21f
-CWN5 n5 vss 21f
-CWNB5 nb5 vss 21f
+CWUP0 up0 vss 16f
+CWUPB0 upb0 vss 16f
+CWUN0 un0 vss 16f
+CWUNB0 unb0 vss 16f
+CWUP1 up1 vss 16f
+CWUPB1 upb1 vss 16f
+CWUN1 un1 vss 16f
+CWUNB1 unb1 vss 16f
+CWUP2 up2 vss 16f
+CWUPB2 upb2 vss 16f
+CWUN2 un2 vss 16f
+CWUNB2 unb2 vss 16f
+CWUP3 up3 vss 16f
+CWUPB3 upb3 vss 16f
+CWUN3 un3 vss 16f
+CWUNB3 unb3 vss 16f
+CWUP4 up4 vss 16f
+CWUPB4 upb4 vss 16f
+CWUN4 un4 vss 16f
+CWUNB4 unb4 vss 16f
+CWUP5 up5 vss 16f
+CWUPB5 upb5 vss 16f
+CWUN5 un5 vss 16f
+CWUNB5 unb5 vss 16f
+CWUP6 up6 vss 16f
+CWUPB6 upb6 vss 16f
+CWUN6 un6 vss 16f
+CWUNB6 unb6 vss 16f
 CWP6 p6 vss 7f
 CWPB6 pb6 vss 7f
 CWN6 n6 vss 7f

@@ -206,3 +206,57 @@ def test_chop_timing_skips_the_power_up_settling():
     changes, after, _ = measure.chop_timing(table, 1.0)
     assert changes == 46
     assert after == pytest.approx(0.5, abs=0.02)
+
+
+# leg timing against phase 2
+def leg_table(legs, period=10.0, cycles=100, high=(5.0, 9.0), edge=0.01):
+    """phase 2 high in each period's second half, each leg toggling at its own times, 1 V logic."""
+    grid = set()
+    for cycle in range(cycles):
+        for offset in (0.0, high[0], high[0] + edge, high[1], high[1] + edge):
+            grid.add(cycle * period + offset)
+    for moves in legs.values():
+        for move in moves:
+            grid.update((move - edge / 2, move + edge / 2))
+    times = sorted(grid)
+    table = {"time": times,
+             "ph2": [1.0 if high[0] + edge / 2 < time % period < high[1] + edge / 2 else 0.0 for time in times]}
+    for name, moves in legs.items():
+        table[name] = [sum(1 for move in moves if move < time) % 2 * 1.0 for time in times]
+    return table
+
+
+def test_leg_timing_known_margin():
+    # every leg move lands 0.7 before phase 2 rises
+    table = leg_table({"bit": [10 * k + 4.3 for k in range(1, 60)]})
+    changes, margin = measure.leg_timing(table, 1.0, "ph2", ["bit"])
+    assert changes == 59
+    assert margin == pytest.approx(0.7, abs=0.02)
+
+
+def test_leg_timing_move_inside_phase2_is_negative():
+    times = [10 * k + 4.3 for k in range(1, 60)]
+    times[20] = 10 * 21 + 6.0
+    _, margin = measure.leg_timing(leg_table({"bit": times}), 1.0, "ph2", ["bit"])
+    assert margin == pytest.approx(-0.995, abs=0.02)
+
+
+def test_leg_timing_takes_the_worst_leg():
+    table = leg_table({"bit": [10 * k + 4.3 for k in range(1, 60)],
+                       "late": [10 * k + 1.0 for k in range(1, 60)] + [10 * 60 + 4.9]})
+    changes, margin = measure.leg_timing(table, 1.0, "ph2", ["bit", "late"])
+    assert changes == 119
+    assert margin == pytest.approx(0.1, abs=0.02)
+
+
+def test_leg_timing_skips_power_up():
+    table = leg_table({"bit": [0.5] + [10 * k + 4.3 for k in range(1, 60)]})
+    changes, margin = measure.leg_timing(table, 1.0, "ph2", ["bit"])
+    assert changes == 59
+    assert margin == pytest.approx(0.7, abs=0.02)
+
+
+def test_leg_timing_refuses_still_legs():
+    table = leg_table({"bit": [10 * k + 4.3 for k in range(1, 5)]})
+    with pytest.raises(measure.MeasureError):
+        measure.leg_timing(table, 1.0, "ph2", ["bit"])
