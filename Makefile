@@ -17,7 +17,7 @@ build/gmid/nfet_01v8.csv: tools/gmid.py
 
 # controller for d_cosim
 # ngspice's shim shifts a 32-bit int for each port bit, which breaks bits 31 and up of the
-# 36-bit output vector, so the build uses a copy of the shim with 64-bit shifts.
+# 50-bit output vector, so the build uses a copy of the shim with 64-bit shifts.
 cosim: build/cosim/narzoom_cosim.so
 
 build/cosim/narzoom_cosim.so: rtl/narzoom_cosim.v rtl/narzoom_ctrl.sv rtl/narzoom_loop.svh
@@ -82,10 +82,11 @@ check: test signoff
 	@cat signoff/pending
 
 # one conversion on the model with ideal parameters, such as make convert VIN=0.25
+# PARAMS names a parameter file, and STATIC=1 holds dem_en low.
 VIN ?= 0.0
 .PHONY: convert
 convert: model
-	@$(PYTHON) benches/quick_convert.py $(VIN) $(if $(PARAMS),--params $(PARAMS))
+	@$(PYTHON) benches/quick_convert.py $(VIN) $(if $(PARAMS),--params $(PARAMS)) $(if $(STATIC),--static)
 
 # long model records, the transistor conversion at +1.19 V and the edge input unchopped, outside CI
 # RECORDS_FLAGS passes more options to signoff sim, such as --corner tt or --out.

@@ -34,7 +34,7 @@ def main():
     done = subprocess.run([str(workdir / "obj" / f"V{TOP}")], cwd=workdir, capture_output=True, text=True)
     (workdir / "bench.log").write_text(done.stdout + done.stderr)
     for line in done.stdout.splitlines():
-        if line.startswith(("CASE", "SUMMARY", "TIMEOUT", "  FAIL")):
+        if line.startswith(("CASE", "ELEMENTS", "SUMMARY", "TIMEOUT", "  FAIL")):
             print(line, flush=True)
     if done.returncode != 0:
         print(f"the bench exited with {done.returncode}", flush=True)
@@ -50,6 +50,8 @@ def main():
     print(f"checks = {summary['checks']}")
     print(f"cases = {summary['cases']}")
     print(f"failed_cases = {summary['failed']}")
+    print(f"element_checks = {summary['element_checks']}")
+    print(f"element_failures = {summary['element_failures']}")
     for name, failed in summary["case_failures"].items():
         print(f"{name}_failures = {failed}")
     return 0

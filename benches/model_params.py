@@ -2,6 +2,7 @@
 import math
 import os
 import pathlib
+import random
 import re
 import subprocess
 
@@ -9,11 +10,18 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-GROUP_UNITS = [1, 2, 4, 8, 16, 32, 1]
+# Units on each bottom-plate net of one side: the binary groups 0, 1 and 2, the extra unit
+# (group 6) and the upper elements u0 to u6, with the net and parameter names built from the keys
+DAC_UNITS = {"0": 1, "1": 2, "2": 4, "6": 1, **{f"u{element}": 8 for element in range(7)}}
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
 PROBE = re.compile(r"^\s*@c\.([\w.]+)\.c1\[capacitance\]\s*=\s*(\S+)\s*$", re.IGNORECASE)
 # Auto-zero removes noise well below the conversion rate, so noise is integrated from it.
 CONVERSION_RATE = 12.8e3 / 98
+
+# The kit's older per-device model gives sigma(dC/C) = 0.028/sqrt(W L), the combined models
+# 0.0047/sqrt(W L), both with W and L in um, for the 10 x 10 um unit.
+OLDER_SIGMA = 0.028 / 10.0
+OLDER_SEED_BASE = 1000
 
 CAPACITOR_DECK = """* model parameters, capacitors
 .include {header}
@@ -173,6 +181,21 @@ def bench_deck(name, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
+def dac_units(mims, side):
+    """Units between one side's top plate and each of its bottom-plate nets, checked against DAC_UNITS.
+
+    mims holds (cell, "mim", path, top, bottom) items of the flattened netlist.
+    """
+    top, bottom = ("tp", "xdac.bp") if side == "p" else ("tn", "xdac.bn")
+    units = {name: sum(1 for item in mims if item[0] == "dac" and {item[3], item[4]} == {top, f"{bottom}{name}"})
+             for name in DAC_UNITS}
+    on_top = sum(1 for item in mims if item[0] == "dac" and top in (item[3], item[4]))
+    if units != DAC_UNITS or on_top != sum(DAC_UNITS.values()):
+        raise ParameterError(f"DAC {side} side has {units} units a net and {on_top} on its top plate, "
+                             f"{DAC_UNITS} expected")
+    return units
+
+
 def capacitors(folder, header, netlist_path):
     """Unit and integrator capacitances with the run's mismatch draw, from the netlist."""
     subckts = read_subckts(pathlib.Path(netlist_path).read_text())
@@ -221,14 +244,11 @@ def capacitors(folder, header, netlist_path):
 
     parameters = {}
     for side, top, bottom in (("p", "tp", "xdac.bp"), ("n", "tn", "xdac.bn")):
-        groups = [f"{bottom}{group}" for group in range(len(GROUP_UNITS))]
-        units = [sum(1 for item in mims if item[0] == "dac" and {item[3], item[4]} == {top, net})
-                 for net in groups]
-        if units != GROUP_UNITS:
-            raise ParameterError(f"DAC {side} side has {units} units a group, {GROUP_UNITS} expected")
-        for group, net in enumerate(groups):
-            parameters[f"dac_{side}_{group}"] = between("dac", top, net)
-        parameters[f"dac_par_{side}"] = around("dac", top, set(groups))
+        dac_units(mims, side)
+        nets = {name: f"{bottom}{name}" for name in DAC_UNITS}
+        for name, net in nets.items():
+            parameters[f"dac_{side}_{name}"] = between("dac", top, net)
+        parameters[f"dac_par_{side}"] = around("dac", top, set(nets.values()))
 
     for side in ("p", "n"):
         parameters[f"cint1_{side}"] = between("integrator1", f"s{side}", f"x1{side}")
@@ -261,8 +281,8 @@ def noise(folder, header, netlist, temperature, caps):
         raise ParameterError(f"noise deck printed {values}")
 
     thermal = BOLTZMANN * (temperature + 273.15)
-    dac_p = sum(caps[f"dac_p_{group}"] for group in range(len(GROUP_UNITS)))
-    dac_n = sum(caps[f"dac_n_{group}"] for group in range(len(GROUP_UNITS)))
+    dac_p = sum(caps[f"dac_p_{name}"] for name in DAC_UNITS)
+    dac_n = sum(caps[f"dac_n_{name}"] for name in DAC_UNITS)
     # The OTA's noise is held once on the offset capacitors when auto-zero opens, and
     # sampled again onto the DAC at the end of every integrating phase.
     return {
@@ -329,13 +349,40 @@ def write(path, parameters, seed):
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
+def run_seed():
+    """The run's mismatch seed, 1 outside a sample."""
+    return int(os.environ.get("SIGNOFF_SEED", "1") or 1)
+
+
 def prepare(folder):
     """Block simulations in folder/blocks and the parameter file folder/model.params."""
     folder = pathlib.Path(folder)
     parameters, figures = derive(folder / "blocks")
     path = folder / "model.params"
-    write(path, parameters, int(os.environ.get("SIGNOFF_SEED", "1") or 1))
+    write(path, parameters, run_seed())
     return path, parameters, figures
+
+
+def older_seed(number):
+    """The fixed seed of the older-model draw that goes with a run or record number."""
+    return OLDER_SEED_BASE + number
+
+
+def older_mim(parameters, seed):
+    """Parameters with a draw of the older per-device mismatch model added to every DAC unit.
+
+    Each unit draws its own error, and a group or element takes the sum of its units' errors.
+    The run's own draw from the combined models, six times smaller, stays underneath.
+    """
+    draw = random.Random(seed)
+    changed = dict(parameters)
+    for side in ("p", "n"):
+        names = [f"dac_{side}_{name}" for name in DAC_UNITS]
+        unit = sum(parameters[name] for name in names) / sum(DAC_UNITS.values())
+        for name, units in zip(names, DAC_UNITS.values()):
+            spread = sum(draw.gauss(0.0, OLDER_SIGMA) for _ in range(units))
+            changed[name] = parameters[name] + unit * spread
+    return changed
 
 
 def print_figures(figures):

@@ -1,7 +1,6 @@
 """Long model records: linearity, a long sine and the older capacitor mismatch model."""
 import os
 import pathlib
-import random
 import sys
 
 import numpy as np
@@ -16,11 +15,6 @@ RAMP_TO = 1.25
 LONG_SINE = 65536
 ACCURATE_RANGE = 1.18
 OLDER_MODEL_SAMPLES = 5
-
-# The kit's older per-device model gives sigma(dC/C) = 0.028/sqrt(W L), the combined models
-# 0.0047/sqrt(W L), both with W and L in um.
-OLDER_SIGMA = 0.028 / 10.0
-GROUP_UNITS = model_params.GROUP_UNITS
 
 
 def linearity(rows, low=None, high=None):
@@ -38,21 +32,9 @@ def linearity(rows, low=None, high=None):
     return float(np.abs(dnl).max()), float(np.abs(inl).max()), missing, low, high, dnl, inl
 
 
-def older_model(parameters, seed):
-    """Parameters with each DAC unit redrawn from the older per-device mismatch model."""
-    draw = random.Random(seed)
-    changed = dict(parameters)
-    for side in ("p", "n"):
-        unit = sum(parameters[f"dac_{side}_{group}"] for group in range(len(GROUP_UNITS))) / sum(GROUP_UNITS)
-        for group, units in enumerate(GROUP_UNITS):
-            spread = sum(draw.gauss(0.0, OLDER_SIGMA) for _ in range(units))
-            changed[f"dac_{side}_{group}"] = parameters[f"dac_{side}_{group}"] + unit * spread
-    return changed
-
-
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "model"
-    seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
+    seed = model_params.run_seed()
 
     # Block simulations at the corner
     path, parameters, figures = model_params.prepare(folder)
@@ -86,7 +68,7 @@ def main():
     worst = None
     for sample in range(1, OLDER_MODEL_SAMPLES + 1):
         older = folder / f"older_{sample}.params"
-        model_params.write(older, older_model(parameters, 1000 + sample), seed)
+        model_params.write(older, model_params.older_mim(parameters, model_params.older_seed(sample)), seed)
         older_rows = model_run.sine(folder, f"sine_older_{sample}", older)
         figure = model_run.tone(older_rows).sndr_db
         print(f"older_model_sndr_{sample}_db = {figure:.3f}")

@@ -39,6 +39,18 @@ def main():
     unchopped = model_run.sine(folder, "sine_unchopped", path, extra=["chop_en=0"])
     print(f"sndr_unchopped_db = {model_run.tone(unchopped).sndr_db:.3f}")
 
+    # Repeat it with every level taking its upper elements from element 0
+    static = model_run.sine(folder, "sine_static", path, extra=["dem_en=0"])
+    print(f"sndr_static_db = {model_run.tone(static).sndr_db:.3f}")
+
+    # Repeat it with the DAC units drawn again at the kit's older per-device figure
+    seed = model_params.older_seed(model_params.run_seed())
+    older = folder / "older_mim.params"
+    model_params.write(older, model_params.older_mim(parameters, seed), model_params.run_seed())
+    older_rows = model_run.sine(folder, "sine_older_mim", older)
+    print(f"older_mim_seed = {seed}")
+    print(f"sndr_older_mim_db = {model_run.tone(older_rows).sndr_db:.3f}")
+
     # Window position over the record, noise off so that only the offset moves k
     quiet = model_run.sine(folder, "sine_quiet", path, noise=False)
     print(f"window_position_lsb = {window_position(quiet, parameters['offset_sar']):.4f}")

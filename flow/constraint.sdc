@@ -18,7 +18,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drive and load the ports
-set inputs [get_ports {rst_n test_mode dec chop_en}]
+set inputs [get_ports {rst_n test_mode dec chop_en dem_en}]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs

@@ -9,12 +9,16 @@ module narzoom_model (
   input  logic       az,
   input  logic [6:0] lo,
   input  logic [6:0] hi,
+  input  logic [6:0] up_lo,
+  input  logic [6:0] up_hi,
   input  logic       chop,
   output logic       dec
 );
 
-  localparam int  GROUPS = 7;
-  localparam int  EXTRA = 6;
+  // Binary groups 0, 1 and 2 and the extra unit, then the upper elements
+  localparam int  GROUPS = 4;
+  localparam int  EXTRA = 3;
+  localparam int  ELEMENTS = 7;
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real DECISION_DELAY = 5.0;
 
@@ -33,6 +37,8 @@ module narzoom_model (
   real temperature = 27.0;
   real dac_p [GROUPS];
   real dac_n [GROUPS];
+  real element_p [ELEMENTS];
+  real element_n [ELEMENTS];
   real dac_par_p = 0.0;
   real dac_par_n = 0.0;
   real cint1_p = 12.8e-12 / 1.5;
@@ -74,6 +80,10 @@ module narzoom_model (
       dac_p[g] = 200.0e-15 * (g == EXTRA ? 1 : 2 ** g);
       dac_n[g] = dac_p[g];
     end
+    for (int e = 0; e < ELEMENTS; e++) begin
+      element_p[e] = 1.6e-12;
+      element_n[e] = 1.6e-12;
+    end
     if ($value$plusargs("model_params=%s", path))
       load(path);
     else
@@ -83,7 +93,7 @@ module narzoom_model (
 
   // Read a parameter file of "name value" lines
   task automatic load(input string path);
-    int    file, count, group;
+    int    file, count, group, element;
     string name, line;
     real   value;
     file = $fopen(path, "r");
@@ -102,10 +112,14 @@ module narzoom_model (
         $finish;
       end
       count++;
-      if ($sscanf(name, "dac_p_%d", group) == 1 && group >= 0 && group < GROUPS)
-        dac_p[group] = value;
-      else if ($sscanf(name, "dac_n_%d", group) == 1 && group >= 0 && group < GROUPS)
-        dac_n[group] = value;
+      if ($sscanf(name, "dac_p_u%d", element) == 1 && element >= 0 && element < ELEMENTS)
+        element_p[element] = value;
+      else if ($sscanf(name, "dac_n_u%d", element) == 1 && element >= 0 && element < ELEMENTS)
+        element_n[element] = value;
+      else if ($sscanf(name, "dac_p_%d", group) == 1 && group_index(group) >= 0)
+        dac_p[group_index(group)] = value;
+      else if ($sscanf(name, "dac_n_%d", group) == 1 && group_index(group) >= 0)
+        dac_n[group_index(group)] = value;
       else
         case (name)
           "vrefp": vrefp = value;
@@ -148,6 +162,20 @@ module narzoom_model (
     derive();
   endtask
 
+  // Map a code bit to its binary group, or to -1 for the upper bits
+  function automatic int group_index(input int bit_number);
+    if (bit_number >= 0 && bit_number < EXTRA)
+      group_index = bit_number;
+    else if (bit_number == 6)
+      group_index = EXTRA;
+    else
+      group_index = -1;
+  endfunction
+
+  function automatic int code_bit(input int g);
+    code_bit = (g == EXTRA) ? 6 : g;
+  endfunction
+
   // Derive the leak and gain-error terms of both integrators
   // The DAC joins the first summing node in phase 2, and both C2s and Cfb share the
   // top plate that joins the second, so those capacitors set each leak.
@@ -157,6 +185,10 @@ module narzoom_model (
     for (int g = 0; g < GROUPS; g++) begin
       dac_total_p += dac_p[g];
       dac_total_n += dac_n[g];
+    end
+    for (int e = 0; e < ELEMENTS; e++) begin
+      dac_total_p += element_p[e];
+      dac_total_n += element_n[e];
     end
     top_total_p = dac_total_p + dac_par_p;
     top_total_n = dac_total_n + dac_par_n;
@@ -172,24 +204,32 @@ module narzoom_model (
     normal = $itor($dist_normal(seed, 0, 1000000)) / 1.0e6;
   endfunction
 
-  // Return the bottom-plate voltage of a group for a level code, on one side
-  // A selected group goes to vrefp on the P side and to vrefn on the N side. In the SAR pass
+  // Return the bottom-plate voltage of a group or element on one side
+  // A selected one goes to vrefp on the P side and to vrefn on the N side. In the SAR pass
   // the extra unit is parked at vcm.
-  function automatic real bottom(input logic [6:0] code, input int g, input bit search, input bit p_side);
-    if (search && g == EXTRA)
+  function automatic real bottom(input bit selected, input bit parked, input bit p_side);
+    if (parked)
       bottom = vcm;
     else
-      bottom = (code[g] == p_side) ? vrefp : vrefn;
+      bottom = (selected == p_side) ? vrefp : vrefn;
   endfunction
 
   // Return the charge difference that a level draws from inputs held on the bottom plates
-  function automatic real level_charge(input logic [6:0] code, input real held, input bit search);
+  // The binary groups follow the level code and the upper elements their own vector.
+  function automatic real level_charge(input logic [6:0] code, input logic [6:0] upper, input real held,
+                                       input bit search);
     real charge_p, charge_n;
+    bit  parked;
     charge_p = 0.0;
     charge_n = 0.0;
     for (int g = 0; g < GROUPS; g++) begin
-      charge_p += dac_p[g] * (vcm + held / 2.0 - bottom(code, g, search, 1'b1));
-      charge_n += dac_n[g] * (vcm - held / 2.0 - bottom(code, g, search, 1'b0));
+      parked = search && g == EXTRA;
+      charge_p += dac_p[g] * (vcm + held / 2.0 - bottom(code[code_bit(g)], parked, 1'b1));
+      charge_n += dac_n[g] * (vcm - held / 2.0 - bottom(code[code_bit(g)], parked, 1'b0));
+    end
+    for (int e = 0; e < ELEMENTS; e++) begin
+      charge_p += element_p[e] * (vcm + held / 2.0 - bottom(upper[e], 1'b0, 1'b1));
+      charge_n += element_n[e] * (vcm - held / 2.0 - bottom(upper[e], 1'b0, 1'b0));
     end
     level_charge = charge_p - charge_n;
   endfunction
@@ -228,13 +268,13 @@ module narzoom_model (
 
     end else if (sar) begin
       // The top plates float, so the level's charge divides over their whole capacitance.
-      top = level_charge(lo, vin_held, 1'b1) / ((top_total_p + top_total_n) / 2.0);
+      top = level_charge(lo, up_lo, vin_held, 1'b1) / ((top_total_p + top_total_n) / 2.0);
       dec = top + comparator_offset(1'b1) + decision_noise() > 0.0;
 
     end else if (fine) begin
       // Input, frozen auto-zero error and sampled noise enter as charge on the DAC. The chopper
       // reverses OTA1 together with its stored correction, so the frozen error takes the chop sign.
-      charge = level_charge(dec ? hi : lo, vin_sampled, 1'b0)
+      charge = level_charge(dec ? hi : lo, dec ? up_hi : up_lo, vin_sampled, 1'b0)
                + (dac_total_p + dac_total_n) / 2.0
                  * ((chop ? -frozen : frozen) + (noise_on ? ota_noise * normal() : 0.0));
       x1_before = x1;

@@ -11,16 +11,17 @@ module narzoom_run;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        chop_en = 1'b1;
+  logic        dem_en = 1'b1;
   logic        dec, samp, sar, fine, az, valid, test_out, chop;
-  logic [6:0]  lo, hi;
+  logic [6:0]  lo, hi, up_lo, up_hi;
   logic [14:0] dout;
 
   narzoom_ctrl ctrl (
-    .clk, .rst_n, .test_mode(1'b0), .dec, .chop_en, .samp, .sar, .fine, .az,
-    .lo, .hi, .dout, .valid, .test_out, .chop
+    .clk, .rst_n, .test_mode(1'b0), .dec, .chop_en, .dem_en, .samp, .sar, .fine, .az,
+    .lo, .hi, .dout, .valid, .test_out, .chop, .up_lo, .up_hi
   );
 
-  narzoom_model model (.clk, .sar, .fine, .az, .lo, .hi, .chop, .dec);
+  narzoom_model model (.clk, .sar, .fine, .az, .lo, .hi, .up_lo, .up_hi, .chop, .dec);
 
   always #(HALF_PERIOD) clk = ~clk;
 
@@ -38,6 +39,7 @@ module narzoom_run;
   int    conversions = 1;
   int    noise = 1;
   int    chop_on = 1;
+  int    dem_on = 1;
   int    seed = 0;
   real   dc_inputs [$];
 
@@ -68,6 +70,8 @@ module narzoom_run;
     model.noise_on = noise != 0;
     void'($value$plusargs("chop_en=%d", chop_on));
     chop_en = chop_on != 0;
+    void'($value$plusargs("dem_en=%d", dem_on));
+    dem_en = dem_on != 0;
     if ($value$plusargs("seed=%d", seed))
       model.seed = seed;
     if ($value$plusargs("offset_mv=%f", offset_mv)) begin

@@ -1,10 +1,10 @@
 // narzoom controller for d_cosim
 
 // d_cosim maps the first node of a vector to its highest bit, so a deck lists
-// the inputs from chop_en down to clk and the outputs from chop down to samp.
+// the inputs from dem_en down to clk and the outputs from up_hi[6] down to samp.
 module narzoom_cosim (
-  input  wire [4:0]  in,
-  output wire [35:0] out
+  input  wire [5:0]  in,
+  output wire [49:0] out
 );
 
   narzoom_ctrl ctrl (
@@ -13,6 +13,7 @@ module narzoom_cosim (
     .test_mode (in[2]),
     .dec       (in[3]),
     .chop_en   (in[4]),
+    .dem_en    (in[5]),
     .samp      (out[0]),
     .sar       (out[1]),
     .fine      (out[2]),
@@ -22,7 +23,9 @@ module narzoom_cosim (
     .dout      (out[32:18]),
     .valid     (out[33]),
     .test_out  (out[34]),
-    .chop      (out[35])
+    .chop      (out[35]),
+    .up_lo     (out[42:36]),
+    .up_hi     (out[49:43])
   );
 
 endmodule

@@ -6,6 +6,7 @@ module narzoom_ctrl (
   input  logic        test_mode,
   input  logic        dec,
   input  logic        chop_en,
+  input  logic        dem_en,
   output logic        samp,
   output logic        sar,
   output logic        fine,
@@ -15,7 +16,9 @@ module narzoom_ctrl (
   output logic [14:0] dout,
   output logic        valid,
   output logic        test_out,
-  output logic        chop
+  output logic        chop,
+  output logic [6:0]  up_lo,
+  output logic [6:0]  up_hi
 );
 
   `include "narzoom_loop.svh"
@@ -28,6 +31,22 @@ module narzoom_ctrl (
   // Map a level to its code, the extra unit in bit 6
   function automatic logic [6:0] level(input logic [6:0] index);
     level = (index == 7'd64) ? 7'h7f : index;
+  endfunction
+
+  // Take count upper elements in turn, starting at element first
+  function automatic logic [6:0] elements(input logic [2:0] count, input logic [2:0] first);
+    logic [6:0]  block;
+    logic [13:0] shifted;
+    block    = 7'((8'd1 << count) - 8'd1);
+    shifted  = {7'd0, block} << first;
+    elements = shifted[6:0] | shifted[13:7];
+  endfunction
+
+  // Step the pointer on by count elements, modulo 7
+  function automatic logic [2:0] advance(input logic [2:0] first, input logic [2:0] count);
+    logic [3:0] sum;
+    sum     = {1'b0, first} + {1'b0, count};
+    advance = (sum >= 4'd7) ? 3'(sum - 4'd7) : sum[2:0];
   endfunction
 
   // Synchronise the release of rst_n
@@ -89,6 +108,43 @@ module narzoom_ctrl (
   always_ff @(negedge clk or negedge run_n)
     if (!run_n) fine_bit <= 1'b0;
     else        fine_bit <= dec;
+
+  // Take the upper elements of the trial code at pointer 0 in the SAR pass
+  logic [6:0] search_lo, search_hi;
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) begin
+      search_lo <= 7'd0;
+      search_hi <= 7'd0;
+    end else begin
+      search_lo <= elements(next_lo[5:3], 3'd0);
+      search_hi <= elements(next_hi[5:3], 3'd0);
+    end
+
+  // Shuffle the upper elements in the fine pass
+  // The vectors are registered on the falling edge, so they reach the legs in the
+  // non-overlap gap before phase 2 and never race the end of phase 2. The pointer
+  // moves on by the m of the level that the same decision selects.
+  logic [6:0] shuffled_lo, shuffled_hi;
+  logic [2:0] pointer, start;
+
+  assign start = dem_en ? pointer : 3'd0;
+
+  always_ff @(negedge clk or negedge run_n)
+    if (!run_n) begin
+      pointer     <= 3'd0;
+      shuffled_lo <= 7'd0;
+      shuffled_hi <= 7'd0;
+    end else begin
+      shuffled_lo <= elements(lo[5:3], start);
+      shuffled_hi <= elements(hi[5:3], start);
+      pointer     <= (fine && dem_en) ? advance(pointer, dec ? hi[5:3] : lo[5:3]) : 3'd0;
+    end
+
+  // Outside the fine pass the shuffled vectors copy the search vectors half a cycle
+  // later, so the select turns at the start of cycle 8 with both sides equal.
+  assign up_lo = fine ? shuffled_lo : search_lo;
+  assign up_hi = fine ? shuffled_hi : search_hi;
 
   // Accumulate the bitstream twice
   logic [6:0]  acc1, next_acc1;

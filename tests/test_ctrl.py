@@ -51,7 +51,7 @@ def bench(request, tmp_path_factory):
     log = simulate(request.param, workdir)
     (workdir / "bench.log").write_text(log)
     for line in log.splitlines():
-        if line.startswith(("CASE", "SUMMARY", "TIMEOUT", "  FAIL")):
+        if line.startswith(("CASE", "ELEMENTS", "SUMMARY", "TIMEOUT", "  FAIL")):
             print(f"{request.param}: {line}", flush=True)
     return request.param, log
 
@@ -67,6 +67,15 @@ def test_case(bench, name):
     assert results[name], f"{name} failed under {simulator}:\n" + "\n".join(failures)
 
 
+def test_element_checks_ran_clean(bench):
+    simulator, log = bench
+    _, summary = parse_log(log)
+    print(f"{simulator}: {summary['element_checks']} element checks, {summary['element_failures']} failed")
+    assert summary["element_failures"] == 0
+    # every fine cycle checks both vectors, so the bench's conversions give tens of thousands
+    assert summary["element_checks"] > 50000
+
+
 def test_no_unknown_outputs(bench):
     simulator, log = bench
     _, summary = parse_log(log)
@@ -80,7 +89,8 @@ def test_no_unknown_outputs(bench):
 # Log parser
 GOOD_LOG = "\n".join(
     [f"CASE {name} START\nCASE {name} PASS (10 checks, 0 failed)" for name in CASES]
-    + [f"SUMMARY cases={len(CASES)} failed=0 checks={10 * len(CASES)} unknown_outputs=0"]
+    + ["ELEMENTS checks=40 failed=0",
+       f"SUMMARY cases={len(CASES)} failed=0 checks={10 * len(CASES)} unknown_outputs=0"]
 )
 
 
@@ -88,18 +98,18 @@ def test_parse_log_reads_a_clean_log():
     results, summary = parse_log(GOOD_LOG)
     assert all(results.values()) and len(results) == len(CASES)
     assert summary == {"cases": len(CASES), "failed": 0, "checks": 10 * len(CASES),
-                       "unknown_outputs": 0, "failures": 0,
+                       "unknown_outputs": 0, "failures": 0, "element_checks": 40, "element_failures": 0,
                        "case_failures": {name: 0 for name in CASES}}
 
 
 def test_parse_log_reports_a_failed_case():
     text = GOOD_LOG.replace("CASE over_range PASS (10 checks, 0 failed)",
                             "CASE over_range FAIL (10 checks, 3 failed)")
-    text = text.replace("failed=0 checks", "failed=1 checks")
+    text = text.replace("failed=0 checks", "failed=1 checks").replace("checks=40 failed=0", "checks=40 failed=2")
     results, summary = parse_log(text)
     assert results["over_range"] is False
     assert sum(results.values()) == len(CASES) - 1
-    assert summary["failures"] == 3
+    assert summary["failures"] == 3 and summary["element_failures"] == 2
     assert summary["case_failures"]["over_range"] == 3 and summary["case_failures"]["sar_codes"] == 0
 
 
@@ -116,9 +126,17 @@ def test_parse_log_reports_a_failed_case():
     GOOD_LOG.replace("unknown_outputs=0", "unknown_outputs=?"),
     GOOD_LOG.replace(f"checks={10 * len(CASES)}", f"checks={10 * len(CASES) - 1}"),
     "TIMEOUT after 40000 clock edges in case sar_offset\n" + GOOD_LOG,
+    GOOD_LOG.replace("ELEMENTS checks=40 failed=0\n", ""),
+    GOOD_LOG.replace("ELEMENTS checks=40 failed=0", "ELEMENTS checks=40 failed=?"),
+    GOOD_LOG.replace("ELEMENTS checks=40 failed=0", "ELEMENTS checks=40 failed=0\nELEMENTS checks=40 failed=0"),
+    GOOD_LOG.replace("ELEMENTS checks=40 failed=0", "ELEMENTS checks=40 failed=1"),
+    GOOD_LOG.replace("ELEMENTS checks=40 failed=0", "ELEMENTS checks=0 failed=0"),
+    GOOD_LOG.replace("ELEMENTS checks=40 failed=0", f"ELEMENTS checks={10 * len(CASES) + 1} failed=0"),
 ], ids=["empty", "no_summary", "timeout", "missing_case", "pass_with_failures",
         "no_checks", "garbled_case", "summary_mismatch", "repeated_case", "garbled_summary",
-        "check_count_mismatch", "timeout_before_summary"])
+        "check_count_mismatch", "timeout_before_summary", "no_element_count", "garbled_element_count",
+        "repeated_element_count", "element_failures_beyond_failures", "no_element_checks",
+        "element_checks_beyond_checks"])
 def test_parse_log_rejects_a_bad_log(text):
     with pytest.raises(ValueError):
         parse_log(text)
@@ -128,6 +146,7 @@ def test_parse_log_rejects_a_bad_log(text):
 RESET_LINES = [
     "samp   <= 1'b0;", "sar    <= 1'b0;", "fine   <= 1'b0;", "az     <= 1'b1;",
     "lo     <= 7'd0;", "hi     <= 7'd0;", "dout   <= 15'd0;", "valid  <= 1'b0;", "chop   <= 1'b0;",
+    "search_lo <= 7'd0;", "search_hi <= 7'd0;",
 ]
 
 
@@ -199,9 +218,10 @@ rclk clk_source clk 1k
 vrst rst 0 pwl(0 0 {{2.25*per}} 0 {{2.25*per+20n}} 1.8)
 vtest tm 0 1.8
 vchop chop_en 0 1.8
+vdem dem_en 0 1.8
 vdec dec 0 pulse(0 1.8 {{0.25*per}} 20n 20n {{per-20n}} {{2*per}})
-abits [clk rst tm dec chop_en] [clk_d rst_d tm_d dec_d chop_en_d] tobits
-actrl [chop_en_d dec_d tm_d rst_d clk_d] [{digital}] ctrl
+abits [clk rst tm dec chop_en dem_en] [clk_d rst_d tm_d dec_d chop_en_d dem_en_d] tobits
+actrl [dem_en_d chop_en_d dec_d tm_d rst_d clk_d] [{digital}] ctrl
 avolts [{digital}] [{analog}] tovolts
 .control
 set num_threads=1
@@ -211,7 +231,8 @@ wrdata {table} {analog}
 .endc
 .end
 """
-COSIM_OUTPUTS = (["chop", "test_out", "valid"] + [f"d{bit}" for bit in range(14, -1, -1)]
+COSIM_OUTPUTS = ([f"uh{bit}" for bit in range(6, -1, -1)] + [f"ul{bit}" for bit in range(6, -1, -1)]
+                 + ["chop", "test_out", "valid"] + [f"d{bit}" for bit in range(14, -1, -1)]
                  + [f"h{bit}" for bit in range(6, -1, -1)] + [f"l{bit}" for bit in range(6, -1, -1)]
                  + ["az", "fine", "sar", "samp"])
 
@@ -260,6 +281,14 @@ def test_cosim_conversion(tmp_path):
     sar_bits = [read("test_out", start + c + 0.75) for c in range(1, 7)]
     assert sar_bits == [1, 0, 1, 0, 1, 0]
     assert (word("l", 7, start + 7.5), word("h", 7, start + 7.5)) == (41, 45)
+
+    # Trial code 32 takes elements 0 to 3. Levels 41 and 45 both take five elements, so the
+    # pointer moves 0, 5, 3 in the first fine cycles, each step on a falling edge.
+    assert (word("ul", 7, start + 1.5), word("uh", 7, start + 1.5)) == (0b0001111, 0b0001111)
+    elements = [(cycles, word("ul", 7, start + cycles), word("uh", 7, start + cycles))
+                for cycles in (7.5, 8.25, 8.75, 9.25, 9.75, 10.25, 10.75)]
+    expected = [0b0011111] * 4 + [0b1100111] * 2 + [0b1111001]
+    assert elements == [(cycles, vector, vector) for (cycles, _, _), vector in zip(elements, expected)]
     loop = loop_constants
     figures = loop.derive()
     fine = int(loop.fine_code(2025, figures["mult"], figures["offset"]))

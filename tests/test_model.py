@@ -135,6 +135,50 @@ def test_chop_cancels_the_frozen_error(tmp_path):
     assert abs(slope) < 1 / 4005
 
 
+# Element shuffling
+def test_shuffling_spreads_an_element_error(tmp_path):
+    built()
+    # Upper element 3 one percent large on the P side (16 fF) moves every level that takes it
+    # by 16 fF / (2 x 200 fF) = 0.04 coarse LSB, 20.5 LSB of the code. With dem_en low the levels
+    # from 32 up always take it, so the code error steps by that much across the transition
+    # between windows 28..32 and 32..36, less about 3 LSB of gain error from the larger DAC.
+    # Shuffled, the element serves every level in turn, and the error turns into a slope.
+    step = 0.01 * 1.6e-12 / (2 * 200e-15) * 512
+    changed = with_changes(tmp_path, {"dac_p_u3": 1.616e-12})
+    positions = np.arange(24.3, 40.4, 0.25)
+    inputs = list(positions * measure.COARSE_LSB - measure.FULL_SCALE)
+    below, above = positions < 29, positions > 35
+
+    def errors(dem_en):
+        rows = model_run.dc(tmp_path, f"element_dem{dem_en}", changed, inputs, noise=False,
+                            extra=[f"dem_en={dem_en}"])
+        return np.array([row[1] - measure.ideal_code(vin) for vin, row in zip(inputs, rows)], dtype=float)
+
+    static, shuffled = errors(0), errors(1)
+    static_jump = abs(np.median(static[below]) - np.median(static[above]))
+    shuffled_jump = abs(np.median(shuffled[below]) - np.median(shuffled[above]))
+    print(f"code error across the transition: {static_jump:.1f} LSB with dem_en low, "
+          f"{shuffled_jump:.1f} LSB with dem_en high, {step:.1f} LSB expected without the gain error; "
+          f"largest step between inputs {np.abs(np.diff(static)).max():.0f} and {np.abs(np.diff(shuffled)).max():.0f} LSB")
+    assert step - 5 <= static_jump <= step + 5
+    assert shuffled_jump <= 5
+    assert np.abs(np.diff(static)).max() >= 6 and np.abs(np.diff(shuffled)).max() <= 2
+
+    # The same error on a sine record
+    sndr = [model_run.tone(model_run.sine(tmp_path, f"element_sine_dem{dem_en}", changed, noise=False,
+                                          extra=[f"dem_en={dem_en}"])).sndr_db for dem_en in (0, 1)]
+    print(f"sine SNDR {sndr[0]:.1f} dB with dem_en low, {sndr[1]:.1f} dB with dem_en high")
+    assert sndr[1] > sndr[0] + 10
+
+
+def test_ideal_dac_codes_do_not_depend_on_shuffling(tmp_path):
+    built()
+    inputs = [-1.05 + 0.0713 * step for step in range(30)]
+    codes = [[row[1] for row in model_run.dc(tmp_path, f"ideal_dem{dem_en}", IDEAL, inputs, noise=False,
+                                             extra=[f"dem_en={dem_en}"])] for dem_en in (0, 1)]
+    assert codes[0] == codes[1]
+
+
 def write_inputs(folder, inputs):
     path = folder / "inputs.txt"
     path.write_text("".join(f"{vin}\n" for vin in inputs))
@@ -211,6 +255,67 @@ def test_read_codes_rejects_a_short_or_garbled_record(tmp_path):
     path.write_text("0.1 40000 0.1 30\n")
     with pytest.raises(measure.MeasureError):
         model_run.read_codes(path, 1)
+
+
+# DAC nets and the older mismatch model
+def flattened_dac(text):
+    subckts = model_params.read_subckts(text)
+    return [("dac",) + item for item in model_params.flatten(subckts, "dac", "xdac", subckts["dac"][0])
+            if item[0] == "mim"]
+
+
+def test_dac_units_of_the_schematic():
+    mims = flattened_dac((ROOT / "cells" / "dac.spice").read_text())
+    for side in ("p", "n"):
+        units = model_params.dac_units(mims, side)
+        print(f"{side} side: {units}")
+        assert units == {"0": 1, "1": 2, "2": 4, "6": 1, **{f"u{element}": 8 for element in range(7)}}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XCPU5 tp bpu5 dac_g8", "XCPU5 tp bpu4 dac_g8"),
+    ("XCN2 tn bn2 dac_g4", "XCN2 tn bn2 dac_g2"),
+    ("XCNU6 tn bnu6 dac_g8", "XCNU6 tn bnu6x dac_g8"),
+], ids=["element_on_another_track", "short_group", "unknown_net"])
+def test_dac_units_reject_a_miswired_dac(old, new):
+    text = (ROOT / "cells" / "dac.spice").read_text()
+    assert text.count(old) == 1
+    mims = flattened_dac(text.replace(old, new))
+    with pytest.raises(model_params.ParameterError):
+        for side in ("p", "n"):
+            model_params.dac_units(mims, side)
+
+
+def ideal_parameters():
+    values = {}
+    for line in IDEAL.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = line.split()
+            values[name] = float(value)
+    return values
+
+
+def test_older_mim_draw_spread():
+    # Units of 0.28 % each: one unit spreads by 0.28 %, an element of 8 by 0.28 % / sqrt(8).
+    parameters = ideal_parameters()
+    draws = [model_params.older_mim(parameters, model_params.older_seed(number)) for number in range(600)]
+    single = np.array([draw["dac_p_0"] / parameters["dac_p_0"] - 1 for draw in draws])
+    element = np.array([draw[f"dac_{side}_u{index}"] / 1.6e-12 - 1 for draw in draws
+                        for side in "pn" for index in range(7)])
+    print(f"relative spread {single.std():.5f} for one unit and {element.std():.5f} for an element, "
+          f"{model_params.OLDER_SIGMA:.5f} and {model_params.OLDER_SIGMA / np.sqrt(8):.5f} expected")
+    assert single.std() == pytest.approx(model_params.OLDER_SIGMA, rel=0.12)
+    assert element.std() == pytest.approx(model_params.OLDER_SIGMA / np.sqrt(8), rel=0.06)
+    assert draws[3] == model_params.older_mim(parameters, model_params.older_seed(3))
+    assert draws[3]["dac_p_u2"] != draws[3]["dac_n_u2"] and draws[3]["dac_p_u2"] != draws[4]["dac_p_u2"]
+    assert all(draws[3][name] == parameters[name] for name in parameters if not name.startswith(("dac_p_", "dac_n_")))
+
+
+def test_older_mim_needs_every_element():
+    parameters = ideal_parameters()
+    del parameters["dac_n_u6"]
+    with pytest.raises(KeyError):
+        model_params.older_mim(parameters, 1)
 
 
 # Netlist reading of the parameter script

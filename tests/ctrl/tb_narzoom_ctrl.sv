@@ -15,6 +15,7 @@ module tb_narzoom_ctrl;
   localparam int  MAX_EDGES = 40000;
   localparam int  TOP_CODE = 32767;
   localparam real COARSE_LSB = 0.0375;
+  localparam int  ELEMENTS = 7;
 
   // Only Icarus can see unknown outputs, because Verilator is two-state.
 `ifdef VERILATOR
@@ -27,17 +28,18 @@ module tb_narzoom_ctrl;
   logic        rst_n = 1'b1;
   logic        test_mode = 1'b1;
   logic        chop_en = 1'b1;
+  logic        dem_en = 1'b1;
   logic        dec;
   logic        samp, sar, fine, az, valid, test_out, chop;
-  logic [6:0]  lo, hi;
+  logic [6:0]  lo, hi, up_lo, up_hi;
   logic [14:0] dout;
 
   narzoom_ctrl dut (
-    .clk, .rst_n, .test_mode, .dec, .chop_en, .samp, .sar, .fine, .az,
-    .lo, .hi, .dout, .valid, .test_out, .chop
+    .clk, .rst_n, .test_mode, .dec, .chop_en, .dem_en, .samp, .sar, .fine, .az,
+    .lo, .hi, .dout, .valid, .test_out, .chop, .up_lo, .up_hi
   );
 
-  narzoom_model model (.clk, .sar, .fine, .az, .lo, .hi, .chop, .dec);
+  narzoom_model model (.clk, .sar, .fine, .az, .lo, .hi, .up_lo, .up_hi, .chop, .dec);
 
   // Keep the model's noise off, even under a parameter file that sets noise. The checks expect
   // codes within a few LSB of the ideal and SAR codes of exactly floor(x - 1/2), and a noisy
@@ -54,6 +56,8 @@ module tb_narzoom_ctrl;
   int    failed_cases = 0;
   int    total_checks = 0;
   int    unknown_outputs = 0;
+  int    element_checks = 0;
+  int    element_failures = 0;
 
   task automatic check(input bit ok, input string what);
     case_checks++;
@@ -62,6 +66,14 @@ module tb_narzoom_ctrl;
       case_failures++;
       $display("  FAIL %s: %s", case_name, what);
     end
+  endtask
+
+  // Count the checks of the upper element vectors apart as well
+  task automatic check_elements(input bit ok, input string what);
+    element_checks++;
+    if (!ok)
+      element_failures++;
+    check(ok, what);
   endtask
 
   task automatic begin_case(input string name);
@@ -118,9 +130,16 @@ module tb_narzoom_ctrl;
     level_code = (index == 64) ? 7'h7f : 7'(index);
   endfunction
 
+  // Return the elements that a level takes from a pointer, element i when (i - pointer) mod 7 < m
+  function automatic logic [6:0] expected_elements(input logic [6:0] code, input int pointer);
+    expected_elements = '0;
+    for (int i = 0; i < ELEMENTS; i++)
+      expected_elements[i] = (i - pointer + ELEMENTS) % ELEMENTS < int'(code[5:3]);
+  endfunction
+
   // Read a level's value in units from the charge that the model's DAC draws at 0 V
   function automatic real model_level(input logic [6:0] code);
-    model_level = 32.0 * (1.0 - model.level_charge(code, 0.0, 1'b0)
+    model_level = 32.0 * (1.0 - model.level_charge(code, expected_elements(code, 0), 0.0, 1'b0)
                                 / ((model.vrefp - model.vrefn) * model.dac_total_p));
   endfunction
 
@@ -171,7 +190,7 @@ module tb_narzoom_ctrl;
     #(MONITOR_DELAY);
     if (!rst_n || edges < RELEASE_EDGES) begin
       check({samp, sar, fine, az, valid} === 5'b00010 && lo === 7'd0 && hi === 7'd0
-            && dout === 15'd0 && test_out === 1'b0 && chop === 1'b0,
+            && dout === 15'd0 && test_out === 1'b0 && chop === 1'b0 && up_lo === 7'd0 && up_hi === 7'd0,
             $sformatf("outputs not at reset values %0d edges after release", edges));
       held_dout = 15'd0;
     end else begin
@@ -190,7 +209,66 @@ module tb_narzoom_ctrl;
             $sformatf("test_out %b with dec %b in cycle %0d", test_out, dec, cycle));
       check(chop === crossed(cycle, enabled),
             $sformatf("chop %b in cycle %0d with chop_en %b", chop, cycle, enabled));
+      if (cycle <= 7)
+        check_elements(up_lo === expected_elements(lo, 0) && up_hi === expected_elements(hi, 0),
+                       $sformatf("elements %b and %b for levels %0d and %0d in cycle %0d, expected pointer 0",
+                                 up_lo, up_hi, lo, hi, cycle));
       held_dout = dout;
+    end
+  end
+
+  // Follow the pointer on every falling edge and check both element vectors of the fine pass
+  // The pointer restarts at 0 before each fine pass and stays there while dem_en is low, and
+  // each decision moves it on by the m of the level that it selects.
+  int pointer = 0;
+
+  always @(negedge clk) begin
+    int  cycle;
+    int  first;
+    bit  decision;
+    bit  shuffling;
+    logic [6:0] chosen;
+    decision = dec;
+    shuffling = dem_en;
+    #(MONITOR_DELAY);
+    cycle = (edges - RELEASE_EDGES) % CYCLES;
+    if (!rst_n || edges < RELEASE_EDGES || cycle < 8) begin
+      pointer = 0;
+    end else begin
+      first = shuffling ? pointer : 0;
+      check_elements(up_lo === expected_elements(lo, first),
+                     $sformatf("up_lo %b for level %0d from pointer %0d in cycle %0d, expected %b",
+                               up_lo, lo, first, cycle, expected_elements(lo, first)));
+      check_elements(up_hi === expected_elements(hi, first),
+                     $sformatf("up_hi %b for level %0d from pointer %0d in cycle %0d, expected %b",
+                               up_hi, hi, first, cycle, expected_elements(hi, first)));
+      chosen = decision ? hi : lo;
+      pointer = shuffling ? (first + int'(chosen[5:3])) % ELEMENTS : 0;
+    end
+  end
+
+  // Check that the element vectors move only on the rising edges of the SAR pass and set-up
+  // and on the falling edges of the fine pass
+  realtime rise_time = -1.0;
+  realtime fall_time = -1.0;
+
+  always @(posedge clk) rise_time = $realtime;
+  always @(negedge clk) fall_time = $realtime;
+
+  always @(up_lo, up_hi) begin
+    realtime changed_at;
+    int      cycle;
+    changed_at = $realtime;
+    #(MONITOR_DELAY);
+    if (rst_n === 1'b1 && edges >= RELEASE_EDGES) begin
+      cycle = (edges - RELEASE_EDGES) % CYCLES;
+      if (changed_at == fall_time)
+        check_elements(cycle >= 8, $sformatf("element vectors moved on the falling edge of cycle %0d", cycle));
+      else if (changed_at == rise_time)
+        check_elements(cycle <= 7, $sformatf("element vectors moved on the rising edge of cycle %0d", cycle));
+      else
+        check_elements(1'b0, $sformatf("element vectors moved off the clock edges at %.3f us in cycle %0d",
+                                       changed_at / 1000.0, cycle));
     end
   end
 
@@ -202,18 +280,19 @@ module tb_narzoom_ctrl;
     watch_unknown = 1'b1;
   end
 
-  always @(samp, sar, fine, az, lo, hi, dout, valid, test_out, chop, clk)
+  always @(samp, sar, fine, az, lo, hi, dout, valid, test_out, chop, up_lo, up_hi, clk)
     // Icarus 13 takes a bare $isunknown() in an if as true, so test the reduction instead.
-    if (watch_unknown && (^{samp, sar, fine, az, lo, hi, dout, valid, test_out, chop}) === 1'bx) begin
+    if (watch_unknown && (^{samp, sar, fine, az, lo, hi, dout, valid, test_out, chop, up_lo, up_hi}) === 1'bx) begin
       unknown_outputs++;
-      check(1'b0, $sformatf("unknown output at %.1f us: samp %b sar %b fine %b az %b lo %b hi %b dout %b valid %b test_out %b chop %b",
-                            $realtime / 1000.0, samp, sar, fine, az, lo, hi, dout, valid, test_out, chop));
+      check(1'b0, $sformatf("unknown output at %.1f us: samp %b sar %b fine %b az %b lo %b hi %b dout %b valid %b test_out %b chop %b up_lo %b up_hi %b",
+                            $realtime / 1000.0, samp, sar, fine, az, lo, hi, dout, valid, test_out, chop,
+                            up_lo, up_hi));
     end
 
   // Check the outputs against their reset values
   task automatic check_reset_outputs(input string when);
     check({samp, sar, fine, az, valid, test_out, chop} === 7'b0001000 && lo === 7'd0 && hi === 7'd0
-          && dout === 15'd0, $sformatf("outputs not at reset values %s", when));
+          && dout === 15'd0 && up_lo === 7'd0 && up_hi === 7'd0, $sformatf("outputs not at reset values %s", when));
   endtask
 
   // Check a code within 3 LSB of ideal, and a SAR code against its ideal
@@ -300,6 +379,9 @@ module tb_narzoom_ctrl;
     check(ideal_sar(0.3) == 0 && ideal_sar(63.7) == 63, "SAR code at the ends");
     check(window_centre(31) == 32 && window_centre(0) == 2 && window_centre(63) == 62, "window centre");
     check(level_code(64) == 7'h7f && level_code(30) == 7'h1e, "level codes");
+    check(expected_elements(7'd30, 0) == 7'b0000111 && expected_elements(7'd30, 5) == 7'b1100001
+          && expected_elements(7'h7f, 4) == 7'b1111111 && expected_elements(7'd7, 3) == 7'b0000000
+          && expected_elements(7'd34, 6) == 7'b1000111, "element vectors");
     check(model_level(7'h7f) > 63.999 && model_level(7'h7f) < 64.001
           && model_level(7'h1e) > 29.999 && model_level(7'h1e) < 30.001, "level values");
     if (FOUR_STATE)
@@ -679,6 +761,115 @@ module tb_narzoom_ctrl;
     end_case();
   endtask
 
+  // Run one conversion from its cycle 0 and count in uses how often each element serves the
+  // level that the decision selects, flipping dem_en in phase 2 of each fine cycle whose bit is
+  // set in flips. static_uses holds the same count for elements taken from 0 every cycle.
+  // Icarus takes no unpacked array as a task port, so both counts are kept here.
+  int uses [ELEMENTS];
+  int static_uses [ELEMENTS];
+
+  task automatic shuffle_conversion(input real volts, input logic [CYCLES - 1:0] flips,
+                                    output int total, output int code);
+    logic [6:0] level, used;
+    while (!(az && samp && clk))
+      next_edge();
+    model.vin = volts;
+    total = 0;
+    for (int i = 0; i < ELEMENTS; i++) begin
+      uses[i] = 0;
+      static_uses[i] = 0;
+    end
+    for (int c = 1; c < CYCLES; c++) begin
+      next_edge();
+      if (c >= 8) begin
+        @(negedge clk);
+        #(SETTLE);
+        level = dec ? hi : lo;
+        used = dec ? up_hi : up_lo;
+        total += int'(level[5:3]);
+        for (int i = 0; i < ELEMENTS; i++) begin
+          uses[i] += int'(used[i]);
+          static_uses[i] += int'(level[5:3]) > i;
+        end
+        if (flips[c]) begin
+          #(0.2 * 2.0 * HALF_PERIOD);
+          dem_en = ~dem_en;
+        end
+      end
+    end
+    next_edge();
+    code = int'(dout);
+    check(valid === 1'b1, $sformatf("no valid at the end of the conversion of %.4f V", volts));
+  endtask
+
+  function automatic string use_list(input bit from_zero);
+    use_list = "";
+    for (int i = 0; i < ELEMENTS; i++)
+      use_list = {use_list, $sformatf(" %0d", from_zero ? static_uses[i] : uses[i])};
+  endfunction
+
+  // Shuffle the upper elements with dem_en high, hold them from element 0 with dem_en low,
+  // and flip dem_en in mid-conversion
+  task automatic case_shuffle();
+    real volts [0:5];
+    int  total, code, spread;
+    bit  balanced, fixed;
+    logic [CYCLES - 1:0] flips;
+    begin_case("shuffle");
+    volts[0] = -1.1713;
+    volts[1] = -0.4113;
+    volts[2] = 0.0;
+    volts[3] = 0.2871;
+    volts[4] = 0.9302;
+    volts[5] = 1.1687;
+
+    // Data-weighted averaging serves the elements in turn, so after a sum of m of S every
+    // element has served S / 7 times, rounded down or up, and the first S mod 7 of them once more.
+    dem_en = 1'b1;
+    for (int n = 0; n < 6; n++) begin
+      shuffle_conversion(volts[n], '0, total, code);
+      balanced = 1'b1;
+      for (int i = 0; i < ELEMENTS; i++)
+        balanced &= uses[i] == total / ELEMENTS + (i < total % ELEMENTS ? 1 : 0);
+      $display("  %.4f V with dem_en high: sum of m %0d, uses%s", volts[n], total, use_list(1'b0));
+      check_elements(balanced, $sformatf("element uses%s at %.4f V for a sum of m of %0d",
+                                         use_list(1'b0), volts[n], total));
+      check_code(code, volts[n], "with dem_en high");
+    end
+
+    // Every level takes its elements from element 0 with dem_en low
+    dem_en = 1'b0;
+    for (int n = 0; n < 6; n += 2) begin
+      shuffle_conversion(volts[n + 1], '0, total, code);
+      fixed = 1'b1;
+      for (int i = 0; i < ELEMENTS; i++)
+        fixed &= uses[i] == static_uses[i];
+      $display("  %.4f V with dem_en low: uses%s", volts[n + 1], use_list(1'b0));
+      check_elements(fixed, $sformatf("element uses%s at %.4f V with dem_en low, expected%s",
+                                      use_list(1'b0), volts[n + 1], use_list(1'b1)));
+      check_code(code, volts[n + 1], "with dem_en low");
+    end
+
+    // Flip dem_en in the fine pass, for single cycles and for longer stretches
+    dem_en = 1'b1;
+    flips = '0;
+    flips[20] = 1'b1;
+    flips[21] = 1'b1;
+    flips[22] = 1'b1;
+    flips[50] = 1'b1;
+    flips[71] = 1'b1;
+    flips[90] = 1'b1;
+    shuffle_conversion(0.5519, flips, total, code);
+    spread = 0;
+    for (int i = 0; i < ELEMENTS; i++)
+      spread = uses[i] - static_uses[i] > spread ? uses[i] - static_uses[i] : spread;
+    check_elements(spread > 0, $sformatf("element uses%s with dem_en flipped, the same as from element 0",
+                                         use_list(1'b0)));
+    check_code(code, 0.5519, "with dem_en flipped");
+    check(dem_en === 1'b1, "dem_en not high again after the flips");
+    end_case();
+  endtask
+
   // Run the cases
   initial begin
     case_helpers();
@@ -692,6 +883,8 @@ module tb_narzoom_ctrl;
     case_reset_mid_conversion();
     case_test_mode_toggle();
     case_chop();
+    case_shuffle();
+    $display("ELEMENTS checks=%0d failed=%0d", element_checks, element_failures);
     if (FOUR_STATE)
       $display("SUMMARY cases=%0d failed=%0d checks=%0d unknown_outputs=%0d",
                total_cases, failed_cases, total_checks, unknown_outputs);

@@ -17,17 +17,18 @@ module tb_reset;
   logic        rst_n;
   logic        test_mode = 1'b0;
   logic        chop_en = 1'b1;
+  logic        dem_en = 1'b1;
   logic        dec;
   logic        samp, sar, fine, az, valid, test_out, chop;
-  logic [6:0]  lo, hi;
+  logic [6:0]  lo, hi, up_lo, up_hi;
   logic [14:0] dout;
 
   narzoom_ctrl dut (
-    .clk, .rst_n, .test_mode, .dec, .chop_en, .samp, .sar, .fine, .az,
-    .lo, .hi, .dout, .valid, .test_out, .chop
+    .clk, .rst_n, .test_mode, .dec, .chop_en, .dem_en, .samp, .sar, .fine, .az,
+    .lo, .hi, .dout, .valid, .test_out, .chop, .up_lo, .up_hi
   );
 
-  narzoom_model model (.clk, .sar, .fine, .az, .lo, .hi, .chop, .dec);
+  narzoom_model model (.clk, .sar, .fine, .az, .lo, .hi, .up_lo, .up_hi, .chop, .dec);
 
   always #(HALF_PERIOD) clk = ~clk;
 
@@ -40,15 +41,15 @@ module tb_reset;
 
   // Icarus 13 takes a bare $isunknown() in an if as true, so test the reduction instead.
   function automatic bit unknown();
-    unknown = (^{samp, sar, fine, az, lo, hi, dout, valid, test_out, chop}) === 1'bx;
+    unknown = (^{samp, sar, fine, az, lo, hi, dout, valid, test_out, chop, up_lo, up_hi}) === 1'bx;
   endfunction
 
   task automatic report(input string where);
     unknown_outputs++;
     if (unknown_outputs <= REPORTS)
-      $display("  UNKNOWN at %s, %.3f us: rst_n %b test_mode %b chop_en %b samp %b sar %b fine %b az %b lo %b hi %b dout %b valid %b test_out %b chop %b",
-               where, $realtime / 1000.0, rst_n, test_mode, chop_en, samp, sar, fine, az, lo, hi, dout, valid,
-               test_out, chop);
+      $display("  UNKNOWN at %s, %.3f us: rst_n %b test_mode %b chop_en %b dem_en %b samp %b sar %b fine %b az %b lo %b hi %b dout %b valid %b test_out %b chop %b up_lo %b up_hi %b",
+               where, $realtime / 1000.0, rst_n, test_mode, chop_en, dem_en, samp, sar, fine, az, lo, hi, dout,
+               valid, test_out, chop, up_lo, up_hi);
   endtask
 
   // Check after every clock edge
@@ -62,7 +63,7 @@ module tb_reset;
   end
 
   // Check after every output change, between edges as well
-  always @(samp, sar, fine, az, lo, hi, dout, valid, test_out, chop) begin
+  always @(samp, sar, fine, az, lo, hi, dout, valid, test_out, chop, up_lo, up_hi) begin
     #(STEP);
     if (watching && unknown())
       report("output change");
@@ -82,7 +83,7 @@ module tb_reset;
     end
   end
 
-  // Wait rising edges, flipping test_mode and chop_en in mid-cycle and on the edge now and then
+  // Wait rising edges, flipping test_mode, chop_en and dem_en in mid-cycle and on the edge now and then
   task automatic run_edges(input int count);
     for (int n = 1; n <= count; n++) begin
       @(posedge clk);
@@ -97,6 +98,12 @@ module tb_reset;
       if (n % 17 == 0) begin
         #(0.3 * PERIOD);
         chop_en = ~chop_en;
+      end
+      if (n % 19 == 0)
+        dem_en = ~dem_en;
+      if (n % 23 == 0) begin
+        #(0.05 * PERIOD);
+        dem_en = ~dem_en;
       end
     end
   endtask

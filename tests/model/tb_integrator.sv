@@ -13,8 +13,9 @@ module tb_integrator;
   logic dec;
   real  gain;
 
-  // Level 32 is 0 V, so the input is the step's whole drive
-  narzoom_model model (.clk, .sar(1'b0), .fine, .az, .lo(7'd32), .hi(7'd32), .chop(1'b0), .dec);
+  // Level 32 (upper elements 0 to 3) is 0 V, so the input is the step's whole drive
+  narzoom_model model (.clk, .sar(1'b0), .fine, .az, .lo(7'd32), .hi(7'd32), .up_lo(7'b0001111),
+                       .up_hi(7'b0001111), .chop(1'b0), .dec);
 
   always #(HALF_PERIOD) clk = ~clk;
 
