@@ -55,71 +55,111 @@ Rx x_src x {rclock}
 Rxb xb_src xb {rclock}
 
 * Level lines, written by the control block
-Vp0 p0_src 0 pwl(0 0)
-Vp1 p1_src 0 pwl(0 0)
-Vp2 p2_src 0 pwl(0 0)
-Vp3 p3_src 0 pwl(0 0)
-Vp4 p4_src 0 pwl(0 0)
-Vp5 p5_src 0 pwl(0 0)
-Vp6 p6_src 0 pwl(0 0)
-Vpb0 pb0_src 0 pwl(0 {vdd})
-Vpb1 pb1_src 0 pwl(0 {vdd})
-Vpb2 pb2_src 0 pwl(0 {vdd})
-Vpb3 pb3_src 0 pwl(0 {vdd})
-Vpb4 pb4_src 0 pwl(0 {vdd})
-Vpb5 pb5_src 0 pwl(0 {vdd})
-Vpb6 pb6_src 0 pwl(0 {vdd})
-Vn0 n0_src 0 pwl(0 0)
-Vn1 n1_src 0 pwl(0 0)
-Vn2 n2_src 0 pwl(0 0)
-Vn3 n3_src 0 pwl(0 0)
-Vn4 n4_src 0 pwl(0 0)
-Vn5 n5_src 0 pwl(0 0)
-Vn6 n6_src 0 pwl(0 0)
-Vnb0 nb0_src 0 pwl(0 {vdd})
-Vnb1 nb1_src 0 pwl(0 {vdd})
-Vnb2 nb2_src 0 pwl(0 {vdd})
-Vnb3 nb3_src 0 pwl(0 {vdd})
-Vnb4 nb4_src 0 pwl(0 {vdd})
-Vnb5 nb5_src 0 pwl(0 {vdd})
-Vnb6 nb6_src 0 pwl(0 {vdd})
-Rp0 p0_src p0 {rclock}
-Rp1 p1_src p1 {rclock}
-Rp2 p2_src p2 {rclock}
-Rp3 p3_src p3 {rclock}
-Rp4 p4_src p4 {rclock}
-Rp5 p5_src p5 {rclock}
-Rp6 p6_src p6 {rclock}
-Rpb0 pb0_src pb0 {rclock}
-Rpb1 pb1_src pb1 {rclock}
-Rpb2 pb2_src pb2 {rclock}
-Rpb3 pb3_src pb3 {rclock}
-Rpb4 pb4_src pb4 {rclock}
-Rpb5 pb5_src pb5 {rclock}
-Rpb6 pb6_src pb6 {rclock}
-Rn0 n0_src n0 {rclock}
-Rn1 n1_src n1 {rclock}
-Rn2 n2_src n2 {rclock}
-Rn3 n3_src n3 {rclock}
-Rn4 n4_src n4 {rclock}
-Rn5 n5_src n5 {rclock}
-Rn6 n6_src n6 {rclock}
-Rnb0 nb0_src nb0 {rclock}
-Rnb1 nb1_src nb1 {rclock}
-Rnb2 nb2_src nb2 {rclock}
-Rnb3 nb3_src nb3 {rclock}
-Rnb4 nb4_src nb4 {rclock}
-Rnb5 nb5_src nb5 {rclock}
-Rnb6 nb6_src nb6 {rclock}
+* Each leg has its own four sources, named by the leg: 0, 1, 2 and 6 for the binary groups
+* and the extra unit, u0 to u6 for the upper elements.
+Vp_0 p0_src 0 pwl(0 0)
+Vpb_0 pb0_src 0 pwl(0 {vdd})
+Vn_0 n0_src 0 pwl(0 0)
+Vnb_0 nb0_src 0 pwl(0 {vdd})
+Vp_1 p1_src 0 pwl(0 0)
+Vpb_1 pb1_src 0 pwl(0 {vdd})
+Vn_1 n1_src 0 pwl(0 0)
+Vnb_1 nb1_src 0 pwl(0 {vdd})
+Vp_2 p2_src 0 pwl(0 0)
+Vpb_2 pb2_src 0 pwl(0 {vdd})
+Vn_2 n2_src 0 pwl(0 0)
+Vnb_2 nb2_src 0 pwl(0 {vdd})
+Vp_6 p6_src 0 pwl(0 0)
+Vpb_6 pb6_src 0 pwl(0 {vdd})
+Vn_6 n6_src 0 pwl(0 0)
+Vnb_6 nb6_src 0 pwl(0 {vdd})
+Vp_u0 up0_src 0 pwl(0 0)
+Vpb_u0 upb0_src 0 pwl(0 {vdd})
+Vn_u0 un0_src 0 pwl(0 0)
+Vnb_u0 unb0_src 0 pwl(0 {vdd})
+Vp_u1 up1_src 0 pwl(0 0)
+Vpb_u1 upb1_src 0 pwl(0 {vdd})
+Vn_u1 un1_src 0 pwl(0 0)
+Vnb_u1 unb1_src 0 pwl(0 {vdd})
+Vp_u2 up2_src 0 pwl(0 0)
+Vpb_u2 upb2_src 0 pwl(0 {vdd})
+Vn_u2 un2_src 0 pwl(0 0)
+Vnb_u2 unb2_src 0 pwl(0 {vdd})
+Vp_u3 up3_src 0 pwl(0 0)
+Vpb_u3 upb3_src 0 pwl(0 {vdd})
+Vn_u3 un3_src 0 pwl(0 0)
+Vnb_u3 unb3_src 0 pwl(0 {vdd})
+Vp_u4 up4_src 0 pwl(0 0)
+Vpb_u4 upb4_src 0 pwl(0 {vdd})
+Vn_u4 un4_src 0 pwl(0 0)
+Vnb_u4 unb4_src 0 pwl(0 {vdd})
+Vp_u5 up5_src 0 pwl(0 0)
+Vpb_u5 upb5_src 0 pwl(0 {vdd})
+Vn_u5 un5_src 0 pwl(0 0)
+Vnb_u5 unb5_src 0 pwl(0 {vdd})
+Vp_u6 up6_src 0 pwl(0 0)
+Vpb_u6 upb6_src 0 pwl(0 {vdd})
+Vn_u6 un6_src 0 pwl(0 0)
+Vnb_u6 unb6_src 0 pwl(0 {vdd})
+Rp_0 p0_src p0 {rclock}
+Rpb_0 pb0_src pb0 {rclock}
+Rn_0 n0_src n0 {rclock}
+Rnb_0 nb0_src nb0 {rclock}
+Rp_1 p1_src p1 {rclock}
+Rpb_1 pb1_src pb1 {rclock}
+Rn_1 n1_src n1 {rclock}
+Rnb_1 nb1_src nb1 {rclock}
+Rp_2 p2_src p2 {rclock}
+Rpb_2 pb2_src pb2 {rclock}
+Rn_2 n2_src n2 {rclock}
+Rnb_2 nb2_src nb2 {rclock}
+Rp_6 p6_src p6 {rclock}
+Rpb_6 pb6_src pb6 {rclock}
+Rn_6 n6_src n6 {rclock}
+Rnb_6 nb6_src nb6 {rclock}
+Rp_u0 up0_src up0 {rclock}
+Rpb_u0 upb0_src upb0 {rclock}
+Rn_u0 un0_src un0 {rclock}
+Rnb_u0 unb0_src unb0 {rclock}
+Rp_u1 up1_src up1 {rclock}
+Rpb_u1 upb1_src upb1 {rclock}
+Rn_u1 un1_src un1 {rclock}
+Rnb_u1 unb1_src unb1 {rclock}
+Rp_u2 up2_src up2 {rclock}
+Rpb_u2 upb2_src upb2 {rclock}
+Rn_u2 un2_src un2 {rclock}
+Rnb_u2 unb2_src unb2 {rclock}
+Rp_u3 up3_src up3 {rclock}
+Rpb_u3 upb3_src upb3 {rclock}
+Rn_u3 un3_src un3 {rclock}
+Rnb_u3 unb3_src unb3 {rclock}
+Rp_u4 up4_src up4 {rclock}
+Rpb_u4 upb4_src upb4 {rclock}
+Rn_u4 un4_src un4 {rclock}
+Rnb_u4 unb4_src unb4 {rclock}
+Rp_u5 up5_src up5 {rclock}
+Rpb_u5 upb5_src upb5 {rclock}
+Rn_u5 un5_src un5 {rclock}
+Rnb_u5 unb5_src unb5 {rclock}
+Rp_u6 up6_src up6 {rclock}
+Rpb_u6 upb6_src upb6 {rclock}
+Rn_u6 un6_src un6 {rclock}
+Rnb_u6 unb6_src unb6 {rclock}
 
 * Integrator 1 inputs, held at the common mode while x is open
 Rsp sp vcm 100k
 Rsn sn vcm 100k
 
 Xdac vdd 0 vinp vinn vrefp vrefn vcm tp tn sp sn vs vsb
-+ p0 pb0 n0 nb0 p1 pb1 n1 nb1 p2 pb2 n2 nb2 p3 pb3 n3 nb3 p4 pb4 n4 nb4 p5 pb5 n5 nb5
++ p0 pb0 n0 nb0 p1 pb1 n1 nb1 p2 pb2 n2 nb2
++ up0 upb0 un0 unb0 up1 upb1 un1 unb1 up2 upb2 un2 unb2 up3 upb3 un3 unb3
++ up4 upb4 un4 unb4 up5 upb5 un5 unb5 up6 upb6 un6 unb6
 + p6 pb6 n6 nb6 m mb t tb x xb
 + dac
+
+* Unit capacitor on its own, read by the post script
+* The bench runs without mismatch, so every unit of the array has this value at the corner.
+Xunit 0 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Comparator on the top plates, its latch in precharge after one decision
 * The decision in the first slot settles the output latch, which the operating point leaves
@@ -141,6 +181,12 @@ Xcomparator vdd 0 tp tn x2p x2n sel selb strobe dec decb comparator
 .control
 set num_threads=1
 save tp tn
+
+* Write the unit capacitance
+set numdgt=9
+let unit_mim = @c.xunit.c1[capacitance]
+print unit_mim > unit_mim.txt
+
 let first = slot
 let edge = 2n
 let high = vdd_value
@@ -148,10 +194,13 @@ let levels = 65
 let count = 2 + levels * 8
 let values = vector(levels) * 0
 
-* Write each group's level lines
+* Write each leg's level lines
 * Level L has slot L + 1, the first slot only settling the start. The references go off
-* again 50 ns before the next sampling.
-foreach group 0 1 2 3 4 5 6
+* again 50 ns before the next sampling. Level L takes upper elements 0 to L/8 - 1 (the
+* element pointer stays at 0) and the binary groups of L mod 8, and level 64 takes every
+* element, every binary group and the extra unit.
+let index = 0
+foreach leg 0 1 2 6 u0 u1 u2 u3 u4 u5 u6
   let p = vector(count) * 0
   let pb = p + high
   let pb[0] = 0
@@ -159,9 +208,13 @@ foreach group 0 1 2 3 4 5 6
   let nb = pb
   let level = 0
   while level < levels
-    let bit = floor(level / 2^$group) - 2 * floor(level / 2^($group + 1))
-    if $group = 6
+    if index < 3
+      let bit = floor(level / 2^index) - 2 * floor(level / 2^(index + 1))
+    else
       let bit = 0
+    end
+    if index > 3
+      let bit = (index - 4) lt floor(level / 8)
     end
     if level = 64
       let bit = 1
@@ -189,10 +242,11 @@ foreach group 0 1 2 3 4 5 6
     let nb[k + 5] = bit * high
     let level = level + 1
   end
-  alter @Vp{$group}[pwl] = p
-  alter @Vpb{$group}[pwl] = pb
-  alter @Vn{$group}[pwl] = n
-  alter @Vnb{$group}[pwl] = nb
+  alter @Vp_{$leg}[pwl] = p
+  alter @Vpb_{$leg}[pwl] = pb
+  alter @Vn_{$leg}[pwl] = n
+  alter @Vnb_{$leg}[pwl] = nb
+  let index = index + 1
 end
 
 let tstop = first + levels * slot

@@ -1,12 +1,18 @@
-"""DAC level error of the dac bench."""
+"""DAC level error and unit capacitances of the dac bench."""
 import math
 import os
+import pathlib
 import sys
 
 import measure
+import model_params
 
 LEVELS = 65
 LSB_PER_LEVEL = 512
+SIDES = (("p", "tp", "bp"), ("n", "tn", "bn"))
+ELEMENTS = [f"u{index}" for index in range(7)]
+GROUPS = ["0", "1", "2"]
+UNITS = dict({element: 8 for element in ELEMENTS}, **{"0": 1, "1": 2, "2": 4, "6": 1})
 
 
 def read_levels(path):
@@ -47,6 +53,82 @@ def worst_level(errors):
     return level, errors[level]
 
 
+def dac_elements(text):
+    """MIM instances and wiring capacitors of the dac subcircuit, flattened under xdac"""
+    try:
+        subckts = model_params.read_subckts(text)
+        if "dac" not in subckts:
+            raise measure.MeasureError("the netlist has no dac subcircuit")
+        ports = subckts["dac"][0]
+        return list(model_params.flatten(subckts, "dac", "xdac", ports))
+    except (model_params.ParameterError, ValueError) as error:
+        raise measure.MeasureError(f"unreadable netlist: {error}") from error
+
+
+def check_units(elements):
+    """the number of units from each side's top plate to each bottom net, against the schematic's"""
+    for side, top, prefix in SIDES:
+        for net, count in UNITS.items():
+            bottom = f"xdac.{prefix}{net}"
+            found = sum(1 for item in elements if item[0] == "mim" and item[2:4] == (top, bottom))
+            if found != count:
+                raise measure.MeasureError(f"{top} to {prefix}{net} has {found} units, {count} expected")
+
+
+def unit_capacitances(elements, unit):
+    """mean capacitance a unit between each side's top plate and each bottom net, MIM and wiring"""
+    check_units(elements)
+    units = {}
+    for side, top, prefix in SIDES:
+        for net, count in UNITS.items():
+            bottom = f"xdac.{prefix}{net}"
+            wiring = sum(item[4] for item in elements if item[0] == "c" and {item[2], item[3]} == {top, bottom})
+            units[(side, net)] = unit + wiring / count
+    return units
+
+
+def segment_gain_error(units):
+    """largest relative difference in % between the unit capacitances of the upper elements and
+    binary groups of one side, the worse side"""
+    worst = 0.0
+    for side, _, _ in SIDES:
+        values = [units[(side, net)] for net in ELEMENTS + GROUPS]
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise measure.MeasureError(f"unit capacitances of side {side} are not all positive")
+        worst = max(worst, (max(values) - min(values)) / (sum(values) / len(values)) * 100)
+    return worst
+
+
+def read_unit(path):
+    """the MIM unit's capacitance that the bench printed"""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise measure.MeasureError(f"no unit capacitance {path}: {error}") from error
+    if len(lines) != 1 or len(lines[0]) != 3 or lines[0][:2] != ["unit_mim", "="]:
+        raise measure.MeasureError(f"{path} does not hold one line unit_mim = value")
+    try:
+        value = float(lines[0][2])
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from error
+    if not (math.isfinite(value) and value > 0):
+        raise measure.MeasureError(f"{path} holds a unit capacitance of {value}")
+    return value
+
+
+def print_units(units):
+    for side, _, _ in SIDES:
+        for net in ELEMENTS:
+            print(f"{side}_{net}_unit_ff = {units[(side, net)] * 1e15:.4f}")
+        upper = sum(units[(side, net)] for net in ELEMENTS) / len(ELEMENTS)
+        print(f"{side}_upper_unit_ff = {upper * 1e15:.4f}")
+        for net in GROUPS:
+            print(f"{side}_group{net}_unit_ff = {units[(side, net)] * 1e15:.4f}")
+        print(f"{side}_extra_unit_ff = {units[(side, '6')] * 1e15:.4f}")
+    print(f"segment_gain_error_pct = {segment_gain_error(units):.5f}")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
 
@@ -59,6 +141,17 @@ def main():
     print(f"worst_level = {level}")
     print(f"level_error_lsb = {abs(error):.3f}")
     measure.print_runtime(os.path.join(folder, "rusage.txt"))
+
+    # Add each net's wiring to the unit capacitor
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise measure.MeasureError("SIGNOFF_NETLIST must name the run's netlist")
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"no netlist {netlist}: {error}") from error
+    elements = dac_elements(text)
+    print_units(unit_capacitances(elements, read_unit(os.path.join(folder, "unit_mim.txt"))))
 
 
 if __name__ == "__main__":

@@ -453,7 +453,7 @@ Plots
 
 .. figure:: dac_layout.png
 
-   The drawn DAC, 296.6 x 163.0 um, by layout/dac.py.
+   The drawn DAC, 309.4 x 165.9 um, by layout/dac.py.
 
 .. figure:: controller_layout.png
 

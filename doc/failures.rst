@@ -384,6 +384,23 @@ Unequal top-plate coupling between groups
    and the top-plate bus ran beside the last one. The straps now cross both dummy rows and
    the bus lies above the dummy ring, which brings the spread to 5.09 to 5.16 fF.
 
+Outermost track under the shield
+   The array redrawn for element shuffling runs its tracks in met1 under a vss met3 shield
+   in each channel. Its first extraction still gave the outermost track of every channel
+   about 0.02 fF more coupling to the top plate than the others, because the straps' fringe
+   reaches it through the gap beside the plates. The extra unit, a single unit on the last
+   track of its channel, read 0.019 fF a unit above groups 0 and 1. A vss guard line now
+   runs on each side of the tracks, and every net then couples 5.0788 fF a unit to its top
+   plate.
+
+Units beside the dummy columns
+   Without a strap over the dummy columns, each unit in column 0 or 7 coupled 0.023 fF less
+   to its top plate than the others, because it missed the fringe from a neighbour's strap.
+   Element u4, with four such units, read 0.012 fF a unit below the binary groups. Each
+   dummy column now carries a 1 um strap whose inner edge lies where a full strap's would.
+   A full 4 um strap evened the units as well but added 125 fF from each top plate to vss,
+   where the narrow one adds 62 fF.
+
 Level bench read up to 27,000 LSB
    Two of the dac bench's level lines began with a voltage in their first time slot, so
    their piecewise-linear sources were not increasing in time. Each line now starts at time

@@ -32,47 +32,74 @@ GRID = 0.005
 UNIT = 10.0
 ROW_GAP = 2.0
 NARROW_GAP = 2.0
-CHANNEL = 6.4
+CHANNEL = 8.0
 PLATE = 0.2
-SLOT_FIRST = 1.7
-SLOT_PITCH = 0.5
 TAB = 0.6
+TAB_LENGTH = 1.0
+TAB_VIA = 0.8
 TAB_OFFSET = 1.0
+SHIELD_GAP = 1.4
+TRACK_PITCH = 0.4
+TRACK_WIDTH = 0.2
 STRAP = 4.0
+DUMMY_STRAP = 1.0
 VIA3_GRID = 5
 
 # Switch strip
-BUS_TOP = -3.0
+# The buses sit more than 8 um below the strap ends, beyond the extraction's coupling halo.
+BUS_TOP = -9.5
 BUS_PITCH = 1.0
 BUS_WIDTH = 0.5
+STUB_Y = -3.0
 RAIL_PITCH = 1.2
 RAIL_WIDTH = 0.6
 WIRE = 0.3
-WP_MAX = 6.72
-WN_MAX = 3.36
+WP_MAX = 1.68
+WN_MAX = 0.84
 ROW_SPACE = 1.8
 END_SD = 0.8
 INNER_SD = 1.2
 GATE = 0.15
 SLOT_WIDTH = 5.0
 
-GROUPS = 7
-EXTRA = 6
+# Bottom-plate nets of a side, u0 to u6 the upper elements and 6 the extra unit
+NETS = ["u0", "u1", "u2", "u3", "u4", "u5", "u6", "0", "1", "2", "6"]
+UNITS = {"u0": 8, "u1": 8, "u2": 8, "u3": 8, "u4": 8, "u5": 8, "u6": 8, "0": 1, "1": 2, "2": 4, "6": 1}
 
 # Rails above the pfet row, nearest first, and below the nfet row
 UPPER_RAILS = ["vdd", "vsb", "tb", "xb", "mb", "vin", "vcm", "vrefp"]
 LOWER_RAILS = ["vss", "vs", "t", "x", "m", "vrefn"]
 
-# Leg widths (wp, wn) by group
-LEG_WIDTHS = {0: (0.84, 0.42), 1: (0.84, 0.42), 2: (0.84, 0.42), 3: (1.68, 0.84),
-              4: (3.36, 1.68), 5: (6.72, 3.36), 6: (0.84, 0.42)}
+# Leg widths (wp, wn)
+# The upper elements keep the switches of the former group of 8 units.
+UPPER_WIDTHS = (1.68, 0.84)
+MINIMUM_WIDTHS = (0.84, 0.42)
 
-# Slot under each array column, outermost first
-COLUMN_SLOTS = [5, 4, 3, 2, 1, 0, 6, "m"]
+# Leg slots, outermost first, two under each of the columns 1 to 6
+# The legs' wires up to the buses stay under the columns, clear of the tracks in the channels.
+SLOTS = ["u0", "u1", "u2", "u3", "u4", "u5", "u6", "2", "1", "0", "6", "m"]
+
+# Unit placement, row 7 first and column 0 (the outer edge) on the left
+# Every net pairs off by point reflection through the centre, so it is common-centroid. The
+# binary groups and the extra unit take the middle of columns 3 and 4. Elements u0 to u5 have
+# one unit in every row, u0 to u3 one in every column as well, and u6 takes the rest of rows
+# 0, 1, 6 and 7. Every element has units in all four channels.
+PLACEMENT = """
+    u2 u6 u5 u1 u0 u4 u3 u6
+    u4 u5 u6 u3 u2 u6 u1 u0
+    u5 u4 u2 2  2  u1 u0 u3
+    u4 u5 u3 1  6  u0 u2 u1
+    u1 u2 u0 0  1  u3 u5 u4
+    u3 u0 u1 2  2  u2 u4 u5
+    u0 u1 u6 u2 u3 u6 u5 u4
+    u6 u3 u4 u0 u1 u5 u6 u2
+"""
 
 PORTS = ("vdd vss vinp vinn vrefp vrefn vcm tp tn sp sn vs vsb "
-         "p0 pb0 n0 nb0 p1 pb1 n1 nb1 p2 pb2 n2 nb2 p3 pb3 n3 nb3 p4 pb4 n4 nb4 "
-         "p5 pb5 n5 nb5 p6 pb6 n6 nb6 m mb t tb x xb").split()
+         "p0 pb0 n0 nb0 p1 pb1 n1 nb1 p2 pb2 n2 nb2 "
+         "up0 upb0 un0 unb0 up1 upb1 un1 unb1 up2 upb2 un2 unb2 up3 upb3 un3 unb3 "
+         "up4 upb4 un4 unb4 up5 upb5 un5 unb5 up6 upb6 un6 unb6 "
+         "p6 pb6 n6 nb6 m mb t tb x xb").split()
 
 
 def snap(value):
@@ -212,30 +239,23 @@ def row_bottom(row):
 
 
 def placement():
-    """group of each unit of an 8 x 8 array, indexed [row][column]
+    """net of each unit of the 8 x 8 array, indexed [row][column], checked for counts and centroids"""
+    rows = [line.split() for line in PLACEMENT.strip().splitlines()][::-1]
+    if len(rows) != 8 or any(len(row) != 8 for row in rows):
+        raise SystemExit("dac.py: the placement is not 8 x 8")
 
-    Group 5 takes the checkerboard. The other cells pair off by point reflection through
-    the centre and go, nearest pairs first, to groups 1 to 4, so that every group is
-    common-centroid. Group 0 and the extra unit share the centre pair.
-    """
-    groups = [[None] * 8 for _ in range(8)]
-    pairs = []
+    # Check the unit count and centroid of every net
+    # Group 0 and the extra unit share the centre pair, so only their union is symmetric.
+    for net, count in UNITS.items():
+        cells = [(row, column) for row in range(8) for column in range(8) if rows[row][column] == net]
+        if len(cells) != count:
+            raise SystemExit(f"dac.py: net {net} has {len(cells)} units, {count} expected")
     for row in range(8):
         for column in range(8):
-            if (row + column) % 2 == 0:
-                groups[row][column] = 5
-            elif (row, column) < (7 - row, 7 - column):
-                pairs.append(((row - 3.5) ** 2 + (column - 3.5) ** 2, row, column))
-    pairs.sort()
-    _, row, column = pairs[0]
-    groups[row][column], groups[7 - row][7 - column] = 0, EXTRA
-    index = 1
-    for group, count in [(1, 1), (2, 2), (3, 4), (4, 8)]:
-        for _ in range(count):
-            _, row, column = pairs[index]
-            groups[row][column] = groups[7 - row][7 - column] = group
-            index += 1
-    return groups
+            net, mirror = rows[row][column], rows[7 - row][7 - column]
+            if net != mirror and {net, mirror} != {"0", "6"}:
+                raise SystemExit(f"dac.py: net {net} at row {row}, column {column} is not common-centroid")
+    return rows
 
 
 class Side:
@@ -246,10 +266,11 @@ class Side:
         self.name = name
         self.sign = 1 if name == "p" else -1
         self.edges = column_edges()
-        self.groups = placement()
+        self.nets = placement()
         self.tracks = {}
-        self.bus_ends = {group: [] for group in range(GROUPS)}
+        self.bus_ends = {net: [] for net in NETS}
         self.stub_ends = []
+        self.ring_low = row_bottom(-1) - 1.0
 
     def x(self, value):
         return self.sign * value
@@ -273,37 +294,74 @@ class Side:
             for j in range(VIA3_GRID):
                 self.draw.square(VIA3, self.x(x), bottom + UNIT / 2 - offset + j * 0.5, 0.2)
 
-    def column_centre(self, column):
-        return self.x(self.edges[column] + UNIT / 2)
+    def channel_tracks(self, pair):
+        """x of each net's track in the channel right of column 2 * pair, in P coordinates"""
+        columns = (2 * pair, 2 * pair + 1)
+        present = [net for net in NETS
+                   if any(self.nets[row][column] == net for row in range(8) for column in columns)]
+        middle = self.edges[2 * pair] + UNIT + CHANNEL / 2
+        return {net: middle + (index - (len(present) - 1) / 2) * TRACK_PITCH for index, net in enumerate(present)}
 
     def array(self):
-        for row in range(8):
-            for column in range(8):
-                group = self.groups[row][column]
-                left, bottom = self.unit(column, row)
-                self.top_vias(left + UNIT / 2, bottom, STRAP)
-                pair = column // 2
-                track = self.edges[2 * pair] + UNIT + SLOT_FIRST + group * SLOT_PITCH
+        for pair in range(4):
+            tracks = self.channel_tracks(pair)
+            if max(tracks.values()) - min(tracks.values()) + 2 * TRACK_PITCH + 0.4 > CHANNEL - 2 * SHIELD_GAP:
+                raise SystemExit(f"dac.py: {len(tracks)} tracks do not fit under the shield of channel {pair}")
+            tops = {}
+            for row in range(8):
+                for column in (2 * pair, 2 * pair + 1):
+                    net = self.nets[row][column]
+                    left, bottom = self.unit(column, row)
+                    self.top_vias(left + UNIT / 2, bottom, STRAP)
 
-                # Drop to the group track, the two columns of a channel at different heights
-                y = bottom + UNIT / 2 + (TAB_OFFSET if column % 2 == 0 else -TAB_OFFSET)
-                if column % 2 == 0:
-                    self.rect(MET3, left + UNIT, y - TAB / 2, track + 0.2, y + TAB / 2)
-                else:
-                    self.rect(MET3, track - 0.2, y - TAB / 2, left, y + TAB / 2)
-                self.draw.via2(self.x(track), y)
-                key = (self.x(track), group)
-                self.tracks[key] = max(self.tracks.get(key, y), y)
+                    # Drop to the net's track, the two columns of a channel at different heights
+                    # Every unit has the same tab and via, and its jog runs under the shield, so
+                    # every unit sees the same top-plate wiring whatever its track.
+                    if column % 2 == 0:
+                        edge, direction, y = left + UNIT, 1, bottom + UNIT / 2 + TAB_OFFSET
+                    else:
+                        edge, direction, y = left, -1, bottom + UNIT / 2 - TAB_OFFSET
+                    self.rect(MET3, edge, y - TAB / 2, edge + direction * TAB_LENGTH, y + TAB / 2)
+                    via = edge + direction * TAB_VIA
+                    self.draw.via2(self.x(via), y)
+                    self.rect(MET2, via, y - WIRE / 2, tracks[net], y + WIRE / 2)
+                    self.draw.via1(self.x(tracks[net]), y)
+                    tops[net] = max(tops.get(net, y), y)
+
+            # Guard both sides of the tracks with vss lines
+            # The outermost line under a shield still takes fringe from the straps through the
+            # gap beside the plates, so that line must be a guard and never a net's track.
+            low = row_bottom(0) - ROW_GAP
+            for x in (min(tracks.values()) - TRACK_PITCH, max(tracks.values()) + TRACK_PITCH):
+                self.rect(MET1, x - TRACK_WIDTH / 2, low - 0.6, x + TRACK_WIDTH / 2, row_bottom(8) - 0.5)
+                self.draw.via1(self.x(x), low - 0.45)
+                self.rect(MET2, x - WIRE / 2, low - 1.2, x + WIRE / 2, low - 0.3)
+                self.draw.via2(self.x(x), low - 1.0)
+
+            # Run the tracks down out of the ring, then on in met2 to the buses
+            # Neighbouring tracks change layer at alternate heights to keep their vias apart.
+            for index, (net, x) in enumerate(tracks.items()):
+                turn = self.ring_low - 0.8 - 0.6 * (index % 2)
+                self.rect(MET1, x - TRACK_WIDTH / 2, turn, x + TRACK_WIDTH / 2, tops[net])
+                self.draw.via1(self.x(x), turn)
+                self.tracks[(self.x(x), net)] = turn
 
         # Join the top plates above the ring
-        # The straps run over both dummy rows, so that every unit sees the same met4 above
-        # and below its own plate edges.
+        # The straps run over the dummy rows, so that every unit sees the same met4 above and
+        # below its own plate. A unit beside a dummy column would still miss the fringe from a
+        # neighbour's strap, so each dummy column carries a narrow strap whose inner edge lies
+        # where a full strap's would, which keeps the top plate's load on the ring low.
         self.top_bus = row_bottom(8) + UNIT + 2.0
-        for column in range(8):
+        for column in range(-1, 9):
             centre = self.edges[column] + UNIT / 2
-            self.rect(MET4, centre - STRAP / 2, row_bottom(-1) - 0.5, centre + STRAP / 2, self.top_bus + 0.6)
+            left, right = centre - STRAP / 2, centre + STRAP / 2
+            if column == -1:
+                left = right - DUMMY_STRAP
+            if column == 8:
+                right = left + DUMMY_STRAP
+            self.rect(MET4, left, row_bottom(-1) - 0.5, right, self.top_bus + 0.6)
         self.spine = self.edges[-1] - PLATE - 3.0
-        right = self.edges[7] + UNIT / 2 + STRAP / 2
+        right = self.edges[8] + UNIT / 2 + STRAP / 2
         self.rect(MET4, self.spine - 0.75, self.top_bus - 0.6, right, self.top_bus + 0.6)
 
     def dummies(self):
@@ -313,11 +371,13 @@ class Side:
                     continue
                 left, bottom = self.unit(column, row)
 
-                # Tie the top plate to its bottom plate, clear of the straps in the dummy rows
-                if row in (-1, 8):
-                    centre, width = left + 1.4, 2.2
+                # Tie the top plate to its bottom plate, clear of the strap
+                # The dummy columns take the tie on their far side from the array.
+                if column == 8:
+                    centre = left + UNIT - 1.4
                 else:
-                    centre, width = left + UNIT / 2, STRAP
+                    centre = left + 1.4
+                width = 2.2
                 self.top_vias(centre, bottom, width)
                 if row == 8:
                     via_y = bottom + UNIT + 0.6
@@ -330,7 +390,6 @@ class Side:
         # Tie the dummy bottom plates into one ring
         outer_left = self.edges[-1] - PLATE
         outer_right = self.edges[8] + UNIT + PLATE
-        self.ring_low = row_bottom(-1) - 1.0
         high = row_bottom(8) + UNIT + 1.0
         inner_left = self.edges[0] - NARROW_GAP + PLATE
         inner_right = self.edges[7] + UNIT + NARROW_GAP - PLATE
@@ -341,6 +400,12 @@ class Side:
         self.rect(MET3, outer_left, inner_low, inner_left, inner_high)
         self.rect(MET3, inner_right, inner_low, outer_right, inner_high)
 
+        # Shield the tracks from the top plates with the ring's own met3
+        for pair in range(4):
+            left = self.edges[2 * pair] + UNIT + SHIELD_GAP
+            right = self.edges[2 * pair + 1] - SHIELD_GAP
+            self.rect(MET3, left, inner_low, right, inner_high)
+
 
 class Strip:
     """the switches under both arrays, with their rails"""
@@ -348,7 +413,7 @@ class Strip:
     def __init__(self, draw):
         self.draw = draw
         self.rails = {}
-        first = BUS_TOP - GROUPS * BUS_PITCH - 1.0
+        first = BUS_TOP - len(NETS) * BUS_PITCH - 1.0
         for index, name in enumerate(reversed(UPPER_RAILS)):
             self.rails[name] = first - index * RAIL_PITCH
         self.p_top = self.rails[UPPER_RAILS[0]] - 2.0
@@ -356,11 +421,10 @@ class Strip:
         for index, name in enumerate(LOWER_RAILS):
             self.rails[name] = self.n_bottom - 1.6 - index * RAIL_PITCH
         self.pin_y = self.rails[LOWER_RAILS[-1]] - 1.2
-        self.stub_y = BUS_TOP
         self.left = self.right = 0.0
 
-    def bus_y(self, group):
-        return BUS_TOP - group * BUS_PITCH
+    def bus_y(self, net):
+        return BUS_TOP - NETS.index(net) * BUS_PITCH
 
     def target(self, net):
         """height and direction of the wire that a net takes from the devices"""
@@ -370,9 +434,9 @@ class Strip:
         if name in LOWER_RAILS:
             return self.rails[name], -1, "via2"
         if net.startswith("bus"):
-            return self.bus_y(int(net[-1])), 1, "via2"
+            return self.bus_y(net[3:]), 1, "via2"
         if net in ("tp", "tn"):
-            return self.stub_y, 1, "via2"
+            return STUB_Y, 1, "via2"
         return self.pin_y, -1, "pin"
 
     def route(self, x, y, net, side):
@@ -386,7 +450,7 @@ class Strip:
             self.draw.box(MET2, x, height, WIRE, 0.6)
             self.draw.port(MET2, net, x, height)
         if net.startswith("bus"):
-            side.bus_ends[int(net[-1])].append(x)
+            side.bus_ends[net[3:]].append(x)
         if net in ("tp", "tn"):
             side.stub_ends.append(x)
 
@@ -441,15 +505,25 @@ class Strip:
 
     def legs(self, side):
         vin = "vinp" if side.name == "p" else "vinn"
-        for column, slot in enumerate(COLUMN_SLOTS):
-            x0 = side.column_centre(column) - SLOT_WIDTH / 2
+        for index, slot in enumerate(SLOTS):
+            column = 1 + index // 2
+            centre = side.x(side.edges[column] + SLOT_WIDTH * (index % 2 + 0.5))
+            x0 = centre - SLOT_WIDTH / 2
             if slot == "m":
-                self.slot(x0, side, (0.84, 0.42), ["vcm", "bus6"], ["vcm", "bus6"], ["mb"], ["m"])
+                self.slot(x0, side, MINIMUM_WIDTHS, ["vcm", "bus6"], ["vcm", "bus6"], ["mb"], ["m"])
                 continue
-            up, down = (f"pb{slot}", f"n{slot}") if side.name == "p" else (f"nb{slot}", f"p{slot}")
+            if slot.startswith("u"):
+                element = slot[1:]
+                if side.name == "p":
+                    up, down = f"upb{element}", f"un{element}"
+                else:
+                    up, down = f"unb{element}", f"up{element}"
+                widths = UPPER_WIDTHS
+            else:
+                up, down = (f"pb{slot}", f"n{slot}") if side.name == "p" else (f"nb{slot}", f"p{slot}")
+                widths = MINIMUM_WIDTHS
             bottom = f"bus{slot}"
-            self.slot(x0, side, LEG_WIDTHS[slot], ["vrefp", bottom, vin], ["vrefn", bottom, vin],
-                      [up, "vsb"], [down, "vs"])
+            self.slot(x0, side, widths, ["vrefp", bottom, vin], ["vrefn", bottom, vin], [up, "vsb"], [down, "vs"])
 
         # Place the top-plate switches under the spine
         top = "tp" if side.name == "p" else "tn"
@@ -457,23 +531,23 @@ class Strip:
         spine = side.x(side.spine)
         x_t = spine - SLOT_WIDTH / 2
         x_x = x_t - side.sign * (SLOT_WIDTH + 0.5)
-        self.slot(x_t, side, (0.84, 0.42), ["vcm", top], ["vcm", top], ["tb"], ["t"])
-        self.slot(x_x, side, (1.68, 0.84), [top, summing], [top, summing], ["xb"], ["x"])
+        self.slot(x_t, side, MINIMUM_WIDTHS, ["vcm", top], ["vcm", top], ["tb"], ["t"])
+        self.slot(x_x, side, UPPER_WIDTHS, [top, summing], [top, summing], ["xb"], ["x"])
 
         # Join the top-plate switches to the spine
         ends = side.stub_ends + [spine]
-        self.draw.strap(MET3, self.stub_y, min(ends) - 0.3, max(ends) + 0.3, 0.6)
-        self.draw.via3(spine, self.stub_y)
-        self.draw.rect(MET4, spine - 0.75, self.stub_y - 0.3, spine + 0.75, side.top_bus + 0.6)
+        self.draw.strap(MET3, STUB_Y, min(ends) - 0.3, max(ends) + 0.3, 0.6)
+        self.draw.via3(spine, STUB_Y)
+        self.draw.rect(MET4, spine - 0.75, STUB_Y - 0.3, spine + 0.75, side.top_bus + 0.6)
         self.draw.port(MET4, top, spine, side.top_bus - 5.0)
 
-        # Join the tracks of each group to its leg
-        for (x, group), y in side.tracks.items():
-            self.draw.wire(MET2, x, self.bus_y(group), y + 0.3)
-            self.draw.via2(x, self.bus_y(group))
-            side.bus_ends[group].append(x)
-        for group, ends in side.bus_ends.items():
-            self.draw.strap(MET3, self.bus_y(group), min(ends) - 0.3, max(ends) + 0.3, BUS_WIDTH)
+        # Join the tracks of each net to its leg
+        for (x, net), y in side.tracks.items():
+            self.draw.wire(MET2, x, self.bus_y(net), y, TRACK_WIDTH)
+            self.draw.via2(x, self.bus_y(net))
+            side.bus_ends[net].append(x)
+        for net, ends in side.bus_ends.items():
+            self.draw.strap(MET3, self.bus_y(net), min(ends) - 0.3, max(ends) + 0.3, BUS_WIDTH)
 
     def finish(self, sides):
         left, right = self.left - 0.5, self.right + 0.5
