@@ -79,7 +79,7 @@ Rchb chbs chb {rclock}
 * and the summing nodes show the residual offset after auto-zero, straight in
 * cycle 3 and crossed in cycle 5.
 xdac vdd 0 vinp vinn vrefp vrefn vcm dactopp dactopn sp sn ph1 ph1b
-+ s2 s2b 0 vdd 0 vdd s2 s2b 0 vdd s2 s2b 0 vdd s2 s2b 0 vdd s2 s2b s2 s2b 0 vdd 0 vdd s2 s2b
++ s2 s2b 0 vdd 0 vdd s2 s2b 0 vdd s2 s2b s2 s2b 0 vdd s2 s2b 0 vdd s2 s2b 0 vdd s2 s2b 0 vdd 0 vdd s2 s2b 0 vdd s2 s2b 0 vdd s2 s2b 0 vdd s2 s2b
 + 0 vdd top topb s2 s2b dac
 xrun vdd 0 ib sp sn x1p x1n vcm az azb ph1 ph1b ph2 ph2b ch chb integrator1
 xload vddload 0 ibload x1p x1n x2p x2n vrefp vrefn vcm az azb s1 s1b s2 s2b fp fpb fn fnb
@@ -107,8 +107,8 @@ Bcmload 0 xload.cm i=1u*v(start)*((v(x2p)+v(x2n))/2-v(vcm))
 * s2 and gives its summing nodes a DC path. The chopper stays straight, so its
 * switches are in both loops.
 xopendac vddopen 0 vinp vinn vrefp vrefn vcm opentopp opentopn opensp opensn 0 vddopen
-+ 0 vddopen vddopen 0 0 vddopen vddopen 0 0 vddopen vddopen 0 0 vddopen vddopen 0 0 vddopen vddopen 0 
-+ vddopen 0 0 vddopen 0 vddopen vddopen 0 0 vddopen 0 vddopen vddopen 0 dac
++ 0 vddopen vddopen 0 0 vddopen vddopen 0 0 vddopen vddopen 0 vddopen 0 0 vddopen vddopen 0 0 vddopen vddopen 0 0 vddopen vddopen 0 0 vddopen 0 vddopen vddopen 0 0 vddopen vddopen 0 0 vddopen vddopen 0 0 vddopen vddopen 0
++ 0 vddopen 0 vddopen vddopen 0 dac
 xopen vddopen 0 ibopen opensp opensn openx1p openx1n vcm 0 vddopen 0 vddopen vddopen 0
 + opengp opengn openap openan opencmo opencmi 0 vddopen integrator1_core
 xopenload vddopen 0 ibopenload openx1p openx1n openx2p openx2n vrefp vrefn vcm vddopen 0

@@ -77,8 +77,8 @@ Rstrobe strobes strobe {rclock}
 * 31 on vrefn, a level of +37.5 mV. The input is 50 mV above it, so x1 ramps
 * by 75 mV a cycle while fp and fn alternate.
 xdac vdddrive 0 vinp vinn vrefp vrefn vcm dactopp dactopn sp sn ph1 ph1b
-+ s2 s2b 0 vdddrive 0 vdddrive s2 s2b 0 vdddrive s2 s2b 0 vdddrive s2 s2b 0 vdddrive s2 s2b
-+ s2 s2b 0 vdddrive 0 vdddrive s2 s2b 0 vdddrive top topb s2 s2b dac
++ s2 s2b 0 vdddrive 0 vdddrive s2 s2b 0 vdddrive s2 s2b s2 s2b 0 vdddrive s2 s2b 0 vdddrive s2 s2b 0 vdddrive s2 s2b 0 vdddrive 0 vdddrive s2 s2b 0 vdddrive s2 s2b 0 vdddrive s2 s2b 0 vdddrive s2 s2b
++ 0 vdddrive top topb s2 s2b dac
 xdrive vdddrive 0 ibdrive sp sn x1p x1n vcm az azb ph1 ph1b ph2 ph2b 0 vdddrive integrator1
 xrun vdd 0 ib x1p x1n x2p x2n vrefp vrefn vcm az azb s1 s1b s2 s2b fp fpb fn fnb
 + ph1 ph1b ph2 ph2b integrator2

@@ -50,7 +50,7 @@ CWCHB chb vss 25f
 
 * wire estimates from the drivers to the DAC's switch strip
 * The drivers are placed below the middle of the strip. Each gate line runs along the
-* strip's lower edge to its group's leg, 35 to 120 um either side of the centre, plus
+* strip's lower edge to its leg, 39 to 111 um either side of the centre, plus
 * 10 um down to the drivers, at 0.16 fF/um (0.3 um met2 at Magic's 0.08 fF/um to the
 * substrate, doubled for the neighbouring lines). The rails along the strip are in the
 * extracted DAC, so their lines get only the drop into the strip, 15 um to the rails
@@ -59,46 +59,46 @@ CWP0 p0 vss 9f
 CWPB0 pb0 vss 9f
 CWN0 n0 vss 9f
 CWNB0 nb0 vss 9f
-CWP1 p1 vss 12f
-CWPB1 pb1 vss 12f
-CWN1 n1 vss 12f
-CWNB1 nb1 vss 12f
-CWP2 p2 vss 14f
-CWPB2 pb2 vss 14f
-CWN2 n2 vss 14f
-CWNB2 nb2 vss 14f
-CWUP0 up0 vss 16f
-CWUPB0 upb0 vss 16f
-CWUN0 un0 vss 16f
-CWUNB0 unb0 vss 16f
-CWUP1 up1 vss 16f
-CWUPB1 upb1 vss 16f
-CWUN1 un1 vss 16f
-CWUNB1 unb1 vss 16f
-CWUP2 up2 vss 16f
-CWUPB2 upb2 vss 16f
-CWUN2 un2 vss 16f
-CWUNB2 unb2 vss 16f
-CWUP3 up3 vss 16f
-CWUPB3 upb3 vss 16f
-CWUN3 un3 vss 16f
-CWUNB3 unb3 vss 16f
-CWUP4 up4 vss 16f
-CWUPB4 upb4 vss 16f
-CWUN4 un4 vss 16f
-CWUNB4 unb4 vss 16f
-CWUP5 up5 vss 16f
-CWUPB5 upb5 vss 16f
-CWUN5 un5 vss 16f
-CWUNB5 unb5 vss 16f
-CWUP6 up6 vss 16f
-CWUPB6 upb6 vss 16f
-CWUN6 un6 vss 16f
-CWUNB6 unb6 vss 16f
-CWP6 p6 vss 7f
-CWPB6 pb6 vss 7f
-CWN6 n6 vss 7f
-CWNB6 nb6 vss 7f
+CWP1 p1 vss 10f
+CWPB1 pb1 vss 10f
+CWN1 n1 vss 10f
+CWNB1 nb1 vss 10f
+CWP2 p2 vss 12f
+CWPB2 pb2 vss 12f
+CWN2 n2 vss 12f
+CWNB2 nb2 vss 12f
+CWUP0 up0 vss 19f
+CWUPB0 upb0 vss 19f
+CWUN0 un0 vss 19f
+CWUNB0 unb0 vss 19f
+CWUP1 up1 vss 19f
+CWUPB1 upb1 vss 19f
+CWUN1 un1 vss 19f
+CWUNB1 unb1 vss 19f
+CWUP2 up2 vss 17f
+CWUPB2 upb2 vss 17f
+CWUN2 un2 vss 17f
+CWUNB2 unb2 vss 17f
+CWUP3 up3 vss 17f
+CWUPB3 upb3 vss 17f
+CWUN3 un3 vss 17f
+CWUNB3 unb3 vss 17f
+CWUP4 up4 vss 15f
+CWUPB4 upb4 vss 15f
+CWUN4 un4 vss 15f
+CWUNB4 unb4 vss 15f
+CWUP5 up5 vss 14f
+CWUPB5 upb5 vss 14f
+CWUN5 un5 vss 14f
+CWUNB5 unb5 vss 14f
+CWUP6 up6 vss 13f
+CWUPB6 upb6 vss 13f
+CWUN6 un6 vss 13f
+CWUNB6 unb6 vss 13f
+CWP6 p6 vss 8f
+CWPB6 pb6 vss 8f
+CWN6 n6 vss 8f
+CWNB6 nb6 vss 8f
 CWVS vs vss 2.4f
 CWVSB vsb vss 6.4f
 CWM m vss 2.4f
