@@ -32,6 +32,14 @@ Rmode test_mode_src test_mode 100
 Rchop chop_en_src chop_en 100
 Rdem dem_en_src dem_en 100
 
+* breakpoint where the clock crosses the bridge threshold
+* Without it the comparator's SR latch took the cycle's coming decision in the first step
+* after a few rising clock edges (fine cycles 45 and 86 in every conversion), about 30 ns
+* before the comparator fired and while phase 2 was still high. With a timepoint on the
+* crossing it changes only when the comparator fires.
+Vedge edge 0 pulse(0 1 {period/2 + 2.5n} 1n 1n {period/2} {period})
+Redge edge 0 1k
+
 * controller in d_cosim, bridged both ways
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model to_volts dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)

@@ -44,13 +44,6 @@ CWCM vcm vss 200f
 CWIB1 ib1 vss 20f
 CWIB2 ib2 vss 20f
 
-* comparator's complementary decision
-* decb joins only two gates inside the comparator's SR latch. With nothing else on it, a
-* timestep of a few ns across a clock edge let the solver flip the latch, and dec changed
-* at the clock edge instead of at the next decision. 2 fF stands for its wire until the
-* comparator is drawn.
-CWDECB decb vss 2f
-
 * chopper lines, from the drivers to the first integrator as far as the x1 lines run
 CWCH ch vss 25f
 CWCHB chb vss 25f

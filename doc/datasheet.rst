@@ -11,7 +11,7 @@ second-order incremental pass that resolves the window of four coarse LSBs aroun
 ::
 
    vinp,vinn --> DAC (2 x 64 MIM units, switches) --+--> integrator 1 --> integrator 2 --+
-                       ^ level select               +--> comparator mux <------------------+
+                       ^ levels, element vectors    +--> comparator mux <------------------+
                        |                                      |
    clk --> phase generator --> switch drivers <-- decision latch
                                     ^                         |
@@ -45,7 +45,8 @@ A conversion takes 98 cycles of clk:
    * - 8 to 97
      - Fine pass. In each cycle the comparator decides on integrator 2, and the decision
        selects level k + 2 or k - 2 for the same cycle's integration. With chop_en high the
-       first integrator is chopped in the sequence + - - + from cycle 8 on.
+       first integrator is chopped in the sequence + - - + from cycle 8 on. With dem_en high
+       the DAC's upper elements are shuffled from cycle to cycle.
 
 The chopper encloses OTA1 with its offset-storage capacitors and auto-zero switches, so
 whatever auto-zero leaves behind (its frozen noise, charge injection and mismatch residual)
@@ -56,6 +57,21 @@ state at the start of phase 1, after the DAC has left the summing nodes, through
 the switch drivers that is transparent only in phase 1. Tie chop_en high unless you need the
 unchopped mode. A change of chop_en or a reset during a conversion can corrupt only that
 conversion.
+
+Each side of the DAC holds seven upper elements of 8 units (u0 to u6), binary groups of 1, 2
+and 4 units, and an extra unit. Level L, from 0 to 64, takes m = floor(L/8) upper elements,
+the binary groups of L mod 8, and at level 64 the extra unit as well. In the SAR pass the
+upper elements are taken from u0 on. In the fine pass with dem_en high the controller takes
+each level's m elements cyclically from a pointer, and after each decision moves the pointer
+on by the m of the level that the decision chose (data-weighted averaging). Each element's
+mismatch then reaches the integrator as the first difference of a bounded sequence, and the
+decimator keeps about 2 % of it. The pointer starts at u0 in every conversion. The
+controller sets the element vectors of both levels on the falling edge of clk, before
+phase 2, and the decision picks one of them in the switch drivers, as it picks the binary
+groups. With dem_en low every level takes its elements from u0, as a binary DAC would. The
+difference in mean unit capacitance between the upper elements and the binary groups is
+not shaped, so every unit of the drawn array is wired to its element's track in the same
+way. Tie dem_en high unless you need the static mode.
 
 The input is sampled again in every fine cycle, so it must stay within the window of the
 SAR search (plus or minus one coarse LSB of 37.5 mV) through the conversion. A sine at full
@@ -93,6 +109,11 @@ Ports
      - in
      - high: the first integrator is chopped in the fine pass (normal operation). Low: the
        chopper stays in its + state and the offset left by auto-zero reaches the code.
+   * - dem_en
+     - in
+     - high: the fine pass shuffles the DAC's upper elements (normal operation). Low: every
+       level takes its upper elements from u0, and the elements' mismatch reaches the code
+       statically.
    * - dout[14:0]
      - out
      - last result, held for a whole conversion

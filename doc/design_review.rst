@@ -9,7 +9,7 @@ covers it now. Where a part is not built yet, its case stands on the pending lis
 prints. The figures in the failing cases are the review's own calculations on the plan,
 not runs of this project. R7 to R9 and the claim at the end come from a second review, of
 the first transistor-level converter and of the plan's model and noise budget, and R7's
-figures are from that converter's first CI run. R10 and R11 come from a third review, which read the plans for
+figures are from that converter's first CI run. R10 to R13 come from a third review, which read the plans for
 the chopped first integrator and the later additions against the circuit, controller and
 model as built. The table keeps the cases of the parts built so far.
 
@@ -149,6 +149,32 @@ model as built. The table keeps the cases of the parts built so far.
      - The row chop_after_phase2 on the convert bench at every corner, the least time from
        x opening to a change of the chopper: 11.17, 18.50 and 10.59 ns at tt, slow_cold and
        fast_hot in the CI run of commit 372dd13.
+   * - R12
+     - If lo and hi became element vectors, Dout, formed from lo[5:0] as k - 2, would be off
+       by thousands of LSB (k = 30 with the pointer at 3 puts elements 3 to 5 in lo), the
+       model testbench, the controller bench and the logic_window row would read vectors as
+       levels, and the planted layout fault, which moved a unit between groups 5 and 4,
+       would not apply to the new array.
+     - moderate
+     - lo and hi stay level codes. The element vectors up_lo and up_hi are separate outputs
+       to the switch drivers and the model. The layout fault moves a unit of an upper
+       element onto another element's track.
+     - The controller bench's vector checks in every fine cycle (the logic_elements row:
+       TBD_ELEMENTS), its planted fault that advances the pointer by m + 1, and the
+       layout fault, caught by LVS in the DAC configuration.
+   * - R13
+     - With mean unit errors a and b for the upper elements and the binary groups, level
+       8m + n is off by (a - b) times a sawtooth of +-3.5 units, which shuffling cannot
+       remove. A systematic 0.34 fF a unit of top-plate coupling, the spread between groups
+       in the first extraction of the binary DAC, is 0.17 % and 74 uV, which with the
+       other 32 uV would take the SNDR below the 78 dB stretch while dac_level_error still
+       passed it at +-3 LSB.
+     - moderate
+     - Every unit is wired to its track in the same way, and the dac bench prints the mean
+       unit capacitance of each upper element and binary group from the extracted netlist
+       and their largest relative difference.
+     - dac.segment_gain_error_pct (TBD_SEGMENT), and the model's sine rows, which take
+       every element's capacitance from the extracted DAC.
 
 One claim was not accepted. It put the DAC unit mismatch at 0.28 %, six times the plan's
 figure, from the kit's older per-device capacitor model (2.8 % over the square root of the

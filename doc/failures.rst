@@ -75,6 +75,34 @@ Sub-millivolt decisions in the offset bench
    bench, typical, while designing). The comparator
    bench runs at reltol = 1e-5.
 
+SR latch flipped across a clock edge
+   The leg_before_phase2 row failed at every corner in the CI run of commit 1723597: in
+   eight of its nine conversions a leg moved 39.0 us after phase 2 began, 0.1 to 9.1 ns after
+   the rising clock edge of fine cycle 45 or 86, while phase 2 was still high. The
+   comparator's SR latch had changed state there, with both set inputs low and the strobe
+   low, about 30 ns before the next decision, which the convert bench at tt on the
+   schematic DAC had shown first. The same two cycles flipped in every input at every
+   corner, so the solver's steps at those edges, not the circuit's state, set them. A
+   rerun of one conversion with signoff's start-up file showed the latch going over in the
+   first 0.5 ns step after a 248 ns step that ended on the clock edge's breakpoint.
+   Scratch reruns of the tt and fast_hot conversions of the third input tried 2 fF on decb,
+   25 fF on dec, 20 fF on both, 10 to 20 fF on decb with and without 25 fF on dec, the
+   latch's devices at four times their width, a 1 us maximum step, Gear integration, and a
+   latch in the switch drivers, transparent while ph1 is high, between dec and the legs.
+   Every one of them except 20 fF on both left a flip at cycle 45 at tt, some of them after
+   phase 2 had ended, and 20 fF on both, clean at tt, still flipped at cycle 86 at fast_hot.
+   With the drivers' latch, dec, the latch and the legs all went over in the same 1.1 ns
+   step, so no latch of the circuit could hold a decision there. In every run the early
+   change was the one that the comparator would have made about 30 ns later, never the
+   other. Without KLU the tt run up to cycle 46 was clean, at 42 % more CPU time. A
+   breakpoint source in the converter fixture, whose edge falls where the clock crosses the
+   bridges' threshold, gives the solver a timepoint on the controller's clock event. With it
+   the whole tt, slow_cold and fast_hot reruns had no early change, their least leg times
+   before phase 2 were 30.8, 42.7 and 24.6 ns, their codes stayed within 1 LSB of the
+   ideal, and the fast_hot rerun took 316 CPU seconds against 341 without the source. The
+   source loads nothing of the circuit.
+   The capacitors and the drivers' latch were taken out again.
+
 Bias
 ----
 
@@ -360,6 +388,17 @@ CI time with the chopper
    over CI's 120 minutes, so the cost per conversion still matters. The clean-clone run of
    commit 372dd13, with the chopper latch's wire estimates, took 19 min 4 s of wall time and
    115 min 34 s of CPU time, its conversion benches 6.0 to 6.6 minutes each.
+
+Cost of element shuffling
+   Shuffling adds four legs a side to the DAC (32 MOSFETs), four driver groups (72 MOSFETs)
+   and eight bridges, and the redrawn array's shields and guard lines raise the extracted
+   DAC's capacitors from 614 to 992. The same 30-cycle scratch run of the edge deck at tt,
+   run side by side on commit 06a0272 and on the shuffled circuit of commit 34525fe, took
+   13,109 and 13,368 timepoints and 65.0 and 81.1 CPU seconds of transient analysis: 2.0 %
+   more timepoints and 25 % more CPU time. With the chopper's 12 % before it, the two
+   additions cost about 40 % a conversion, twice the fifth that the plan expected. The
+   upper elements' vectors switch on the falling edge, where only a few gates moved before,
+   and every timepoint now loads 104 more devices.
 
 Bench decks run outside signoff drew other mismatch
    Conversion decks copied out of signoff's run folders and run with plain ngspice, for a

@@ -65,24 +65,25 @@ def plot_spectrum(run, label, output):
 
 
 def plot_sndr(run, label, output):
-    samples = {corner: [] for corner in CORNERS}
-    unchopped = {corner: [] for corner in CORNERS}
+    rows = {"sndr": "mismatch sample", "sndr_unchopped": "mismatch sample, chop_en low",
+            "sndr_static": "mismatch sample, dem_en low", "sndr_older_mim": "older MIM mismatch model"}
+    samples = {name: {corner: [] for corner in CORNERS} for name in rows}
     nominal = {}
     with open(run / "spec" / "values.csv") as handle:
         for row in csv.DictReader(handle):
             where = row["where"].split()
-            if row["row"] == "sndr" and where[0] in samples:
-                samples[where[0]].append(float(row["value"]))
-            if row["row"] == "sndr_unchopped" and where[0] in unchopped:
-                unchopped[where[0]].append(float(row["value"]))
-            if row["row"] == "sndr_stretch" and where[0] in samples:
+            if row["row"] in samples and where[0] in CORNERS:
+                samples[row["row"]][where[0]].append(float(row["value"]))
+            if row["row"] == "sndr_stretch" and where[0] in CORNERS:
                 nominal[where[0]] = float(row["value"])
     figure, axes = plt.subplots(figsize=(6.8, 3.0))
+    markers = {"sndr": ("o", "C0", "C0"), "sndr_unchopped": ("o", "C7", "none"),
+               "sndr_static": ("^", "C4", "none"), "sndr_older_mim": ("v", "C5", "none")}
     for index, corner in enumerate(CORNERS):
-        axes.plot([index] * len(samples[corner]), samples[corner], "o", markersize=4, color="C0",
-                  label="mismatch sample" if index == 0 else None)
-        axes.plot([index + 0.12] * len(unchopped[corner]), unchopped[corner], "o", markersize=4,
-                  markerfacecolor="none", color="C7", label="mismatch sample, chop_en low" if index == 0 else None)
+        for offset, (name, label) in enumerate(rows.items()):
+            marker, color, face = markers[name]
+            axes.plot([index + 0.1 * offset] * len(samples[name][corner]), samples[name][corner], marker,
+                      markersize=4, color=color, markerfacecolor=face, label=label if index == 0 else None)
         if corner in nominal:
             axes.plot(index, nominal[corner], "s", markersize=5, color="C1", label="no mismatch" if index == 0 else None)
     axes.axhline(72, color="C3", linewidth=0.8, label="limit 72 dB")

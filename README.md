@@ -1,10 +1,10 @@
 # narzoom
 
-narzoom is a 15-bit zoom incremental ADC macro in SKY130 for the on-die telemetry of a server processor. It digitises a differential input of up to ±1.2 V from 1.7 to 1.9 V and 0 to 100 C, 130 conversions a second from a 12.8 kHz clock. A 6-bit SAR pass on a shared MIM capacitor DAC finds the coarse code k, then a second-order CIFB incremental pass of 90 cycles resolves 11 bits across a window of four coarse LSBs around it, so Dout = (k − 2)·512 + F. The first integrator is auto-zeroed at the start of each conversion and chopped in the sequence + − − + through the fine pass, so the error that auto-zero leaves behind cancels in F. The chopper is on while the input chop_en is high, which is normal operation. The analog core is hand-written SPICE on the kit's devices, and the controller is synthesisable SystemVerilog that runs in ngspice through d_cosim with Verilator.
+narzoom is a 15-bit zoom incremental ADC macro in SKY130 for the on-die telemetry of a server processor. It digitises a differential input of up to ±1.2 V from 1.7 to 1.9 V and 0 to 100 C, 130 conversions a second from a 12.8 kHz clock. A 6-bit SAR pass on a shared MIM capacitor DAC finds the coarse code k, then a second-order CIFB incremental pass of 90 cycles resolves 11 bits across a window of four coarse LSBs around it, so Dout = (k − 2)·512 + F. The first integrator is auto-zeroed at the start of each conversion and chopped in the sequence + − − + through the fine pass, so the error that auto-zero leaves behind cancels in F. The chopper is on while the input chop_en is high, which is normal operation. Each side of the DAC holds seven equal upper elements of 8 units beside binary groups of 1, 2 and 4 units, and while the input dem_en is high the fine pass takes the elements of each level in turn from a pointer (data-weighted averaging), so their mismatch is shaped out of the code. The analog core is hand-written SPICE on the kit's devices, and the controller is synthesisable SystemVerilog that runs in ngspice through d_cosim with Verilator.
 
 ```
  vinp,vinn ──► DAC (2 x 64 MIM units, switches) ──┬──► integrator 1 (OTA1) ──► integrator 2 (OTA2) ──┐
-                      ▲ level select              └──► comparator mux ◄────────────────────────────┘
+                      ▲ levels, element vectors   └──► comparator mux ◄────────────────────────────┘
                       │                                      │
  clk ──► phase generator ──► switch drivers ◄── decision latch ◄┘
                                   ▲                    │
