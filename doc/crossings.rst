@@ -229,3 +229,14 @@ still holds. The worst figures are all at fast_hot_rc_high: OTA gains of 85.0 an
 phase margins of 90.4 and 88.2 deg, loop phase margins of 90.9 and 89.3 deg for integrators
 1 and 2, and a start-up of 1.76 µs. The summing-node residual of the matched run is at most
 0.026 µV in the mean of the two chopper states at every crossing.
+
+Shuffled DAC
+------------
+
+The redrawn DAC loads the OTA benches and carries the dac and sar benches, so those four
+ran again at the four crossings (``signoff sim crossings/narzoom_crossings.toml ota1 ota2
+dac sar -j 3``) with the cells and benches of commit 6fa011c. Every row still holds. The worst figures are all at fast_hot_rc_high: OTA
+gains of 85.0 and 84.1 dB, CMFB phase margins of 90.4 and 88.2 deg, loop phase margins of
+90.9 and 89.3 deg for integrators 1 and 2, and a DAC level error of 1.40 LSB, against 2.50 LSB
+at fast_hot on the binary DAC. The SAR code error is 0 at every crossing, and the mean of the
+two chopper states' summing-node residual is at most 0.016 uV (slow_cold_rc_low).

@@ -168,12 +168,12 @@ and 32767 without wrapping.
 Results
 -------
 
-Every figure below comes from the CI run of commit 372dd13 on a clean clone (2026-12-21,
+Every figure below comes from the CI run of commit 6fa011c on a clean clone (2026-12-22,
 ``signoff run`` of both configurations), except where a row names a record made outside CI.
 The source column says where a figure comes from: transistors with the drawn DAC extracted
 and every other block as its schematic, a block schematic alone, the drawn DAC alone, the
 real-number model, or the controller's RTL and routed layout. The converter runs with
-chop_en high in every row except the one that names chop_en low.
+chop_en and dem_en high in every row except the ones that name either of them low.
 
 .. list-table:: Converter
    :header-rows: 1
@@ -187,33 +187,46 @@ chop_en high in every row except the one that names chop_en low.
      - Source
    * - SNDR, 1.62 Vpp 0.49 Hz sine, worst of five mismatch samples
      - >= 72 dB
-     - 78.85 dB
-     - 79.17 dB
-     - 78.41 dB
+     - 83.68 dB
+     - 84.35 dB
+     - 83.02 dB
      - model
    * - SNDR without mismatch (stretch 78 dB)
      -
-     - 83.32 dB
-     - 84.10 dB
-     - 82.81 dB
+     - 84.45 dB
+     - 85.19 dB
+     - 83.63 dB
      - model
    * - SFDR without mismatch (stretch 86 dB)
      -
-     - 94.4 dB
-     - 95.4 dB
-     - 94.3 dB
+     - 99.5 dB
+     - 100.9 dB
+     - 99.2 dB
      - model
    * - SNDR with chop_en low, worst of the same five mismatch samples
      - >= 72 dB
-     - 75.14 dB
-     - 76.63 dB
-     - 74.03 dB
+     - 76.14 dB
+     - 78.64 dB
+     - 75.13 dB
+     - model
+   * - SNDR with dem_en low, worst of the same five mismatch samples
+     - >= 72 dB
+     - 82.65 dB
+     - 83.60 dB
+     - 82.09 dB
+     - model
+   * - SNDR with every DAC unit drawn again from the kit's older per-device mismatch
+       model, worst of five samples (stretch 72 dB, a sensitivity)
+     -
+     - 74.89 dB
+     - 75.01 dB
+     - 74.76 dB
      - model
    * - SNDR with the comparator offset forced to +-24 mV
      - >= 72 dB
-     - 83.75 dB
-     - 84.43 dB
-     - 82.77 dB
+     - 84.73 dB
+     - 85.32 dB
+     - 84.09 dB
      - model
    * - DC code error, inputs -0.8511, 0.0207 and 0.9374 V
      - <= 32 LSB
@@ -235,53 +248,67 @@ chop_en high in every row except the one that names chop_en low.
      - transistors, extracted DAC
    * - DC code error under mismatch, two samples
      - <= 32 LSB
-     - 3 LSB
+     - 1 LSB
      -
      -
      - transistors, extracted DAC
    * - Least time from the DAC leaving the summing nodes (x opening at the end of phase 2)
        to a change of the chopper, three DC conversions
      - >= 0 ns
-     - 11.17 ns
-     - 18.50 ns
-     - 10.59 ns
+     - 10.79 ns
+     - 14.44 ns
+     - 10.96 ns
+     - transistors, extracted DAC
+   * - Least time from the last move of a leg's selected bit to the start of phase 2,
+       three DC conversions
+     - >= 0 ns
+     - 30.75 ns
+     - 42.58 ns
+     - 24.45 ns
      - transistors, extracted DAC
    * - Model against transistors on the three DC inputs, noise off
      - <= 8 LSB
-     - 1 LSB
+     - 0
      - 0
      - 1 LSB
      - model and transistors
    * - The same with the model's noise on
      -
-     - 1 LSB
-     - 1 LSB
+     - 0
+     - 0
      - 1 LSB
      - model and transistors
    * - Analog supply current
      - <= 25 uA
      - 5.88 uA
-     - 5.64 uA
-     - 7.04 uA
+     - 5.65 uA
+     - 7.05 uA
      - transistors, extracted DAC
    * - Reference current, each of vrefp and vrefn
      -
-     - 0.069 uA
-     - 0.078 uA
+     - 0.068 uA
+     - 0.077 uA
      - 0.061 uA
      - transistors, extracted DAC
    * - DAC level error, 65 levels
      - <= 8 LSB
-     - 1.86 LSB
-     - 0.93 LSB
-     - 2.50 LSB
+     - 1.26 LSB
+     - 0.41 LSB
+     - 1.79 LSB
+     - drawn DAC alone
+   * - Largest difference in mean unit capacitance between the upper elements and the
+       binary groups, extracted
+     -
+     - 0.000 %
+     - 0.000 %
+     - 0.000 %
      - drawn DAC alone
 
 The DC limits apply at tt, and the other corners are printed for reference. The supply current
 of the analog core is measured on transistors. The controller runs in co-simulation, so no
 transistor bench counts its current. Its power in the routed flow at 1.8 V and 12.8 kHz, with
-dec toggling at half the clock rate, is 1.38 uW, or 0.77 uA, which brings the estimated
-supply current at tt from 5.88 uA to 6.65 uA.
+dec toggling at half the clock rate, is 1.47 uW, or 0.82 uA, which brings the estimated
+supply current at tt from 5.88 uA to 6.70 uA.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -317,12 +344,12 @@ supply current at tt from 5.88 uA to 6.65 uA.
      - schematic
    * - Summing-node residual after auto-zero, chopper in its + state, ten samples
      - <= 73 uV
-     - 4.70 uV (tt)
+     - 8.39 uV (tt)
      - schematic
    * - Mean of that residual over the two chopper states (the part that reaches the code),
        ten samples
      - <= 7.3 uV
-     - 0.36 uV (tt)
+     - 0.46 uV (tt)
      - schematic
 
 .. list-table:: Controller
@@ -334,10 +361,14 @@ supply current at tt from 5.88 uA to 6.65 uA.
      - Result
    * - Failed checks of the self-checking bench around the model
      - 0
-     - 1 of 211,934, not met (see below)
+     - 1 of 291,079, not met (see below)
    * - Failed SAR code and window checks in the same bench
      - 0
      - 0
+   * - Failed checks of the upper element vectors in the same bench, in every fine cycle
+       and in the SAR pass, with dem_en high, low and changed during a conversion
+     - 0
+     - 0 of 71,223
    * - Outputs unknown after reset, Icarus
      - 0
      - 0 over 1,688 checked edges
@@ -346,13 +377,13 @@ supply current at tt from 5.88 uA to 6.65 uA.
      - 0
    * - Setup and hold slack at the slow corner, 5 % derate
      - >= 0
-     - 31,249 ns and 0.354 ns
+     - 31,244 ns and 0.276 ns
    * - Setup and hold slack at the fast corner, 5 % derate
      - >= 0
-     - 31,249 ns and 0.142 ns
+     - 31,248 ns and 0.097 ns
    * - Cells and area of the routed controller
      -
-     - 772 cells, 7,398 um2
+     - 1,005 cells, 9,478 um2
 
 One check of the controller bench is not met. At exactly -1.2 V the bench expects code 0
 and reads 1. With ideal parameters the loop lands x2 on exactly zero at the window's edge,
@@ -414,15 +445,24 @@ sigma(dC/C) = 0.0047/sqrt(W L) for the MIM capacitor (0.047 % for the 10 x 10 um
 mismatch sample draws every unit, every transistor and every other capacitor of the blocks
 that feed the model.
 
+Element shuffling shapes the mismatch of the upper elements, and with the combined models'
+small unit mismatch it gains about 1 dB: the worst of five samples at tt is 83.68 dB with
+dem_en high and 82.65 dB with dem_en low. The sine bench also adds to every DAC unit a
+draw from the kit's older per-device model, sigma(dC/C) = 0.028/sqrt(W L) or 0.28 % a unit,
+from a seed fixed by each sample, and runs the default mode on it. Its 15 records over the three
+corners read 74.76 to 85.03 dB, all above 72 dB (CI run of commit 6fa011c). The draws are
+made in Python on the model's unit values, not by the kit's model in ngspice, and the row
+is a stretch row that gates nothing.
+
 Records outside CI
 ------------------
 
 ``make records`` runs these on the model at tt, with the parameters of its own block
 simulations, and two transistor conversions, one at +1.19 V and one at the edge bench's
 input with chop_en low (``signoff sim records/narzoom_records.toml records over_range
-unchopped --corner tt``). They ran on 2026-12-21 on a working tree whose circuits, benches,
-controller and model are those of commit cd311b7, with chop_en high except in the unchopped
-conversion.
+unchopped --corner tt``). They ran on 2026-12-22 on a working tree whose circuits, benches,
+controller and model are those of commit 6fa011c, with chop_en and dem_en high except in
+the unchopped conversion.
 
 .. list-table::
    :header-rows: 1
@@ -432,49 +472,51 @@ conversion.
      - Result
    * - Slow ramp over -1.25 to +1.25 V, 262,144 conversions, noise off, DNL and INL over
        the accurate range (codes 273 to 32495)
-     - DNL 1.08 LSB, INL 1.43 LSB, no missing code
+     - DNL 0.82 LSB, INL 1.66 LSB, no missing code
    * - The same over the whole ramp
-     - DNL 9.42 LSB, INL 18.8 LSB and 2 missing codes, all at the clamped windows beyond
+     - DNL 9.16 LSB, INL 18.4 LSB and 2 missing codes, all at the clamped windows beyond
        +-1.18 V
    * - Sine of 65,536 conversions, noise on
-     - SNDR 83.38 dB, SFDR 94.34 dB
-   * - Sine with each DAC unit redrawn from the kit's older per-device model,
-       0.028/sqrt(W L), five draws made in Python
-     - SNDR 65.9 to 80.4 dB, two draws of five below 72 dB (65.9 and 70.3 dB)
+     - SNDR 84.26 dB, SFDR 101.32 dB
+   * - Sine with the kit's older per-device mismatch model, 0.028/sqrt(W L), added to each
+       DAC unit, five draws made in Python
+     - SNDR 74.0 to 83.9 dB, every draw above 72 dB
    * - One transistor conversion at +1.19 V, extracted DAC
      - code 32633 against an ideal 32631
    * - One transistor conversion at the edge bench's input (x = 40.52) with chop_en low,
        extracted DAC
      - code 20746 against an ideal 20746, the same code as the edge bench's chopped
-       conversion at tt in the CI run of commit 372dd13
+       conversion at tt in the CI run of commit 6fa011c
 
-The ramp runs with the noise off, where the chopper changes no code, so it reads as it did
-before the chopper was added. The older model's unit mismatch is six times the combined
-models' figure and is given as a sensitivity, not as a row. The draws are made in Python on
-the model's unit values, not by the kit's model in ngspice. Element shuffling in the coarse
-DAC would answer the draws that miss the limit.
+The ramp runs with the noise off, where the chopper changes no code. The older model's unit
+mismatch is six times the combined models' figure and is given as a sensitivity. On the
+binary DAC of commit cd311b7, five draws from the same seeds read 65.9 to 80.4 dB, two of
+them below 72 dB, and with element shuffling the worst of five reads 74.0 dB.
 
 Plots
 -----
 
 .. figure:: spectrum.png
 
-   Spectrum of the model's sine record at tt without mismatch, chop_en high (CI run of
-   commit 372dd13).
+   Spectrum of the model's sine record at tt without mismatch, chop_en and dem_en high (CI
+   run of commit 6fa011c).
 
 .. figure:: sndr.png
 
-   Model SNDR at each corner: five mismatch samples with chop_en high and with chop_en low,
-   and the run without mismatch with chop_en high (CI run of commit 372dd13).
+   Model SNDR at each corner: five mismatch samples with chop_en and dem_en high, with
+   chop_en low, with dem_en low and with the older MIM mismatch model added, and the run
+   without mismatch (CI run of commit 6fa011c).
 
 .. figure:: code_error.png
 
    Code error against input: a model sweep at tt with the noise off, and the transistor
-   conversions of the convert and edge benches at every corner (CI run of commit 372dd13).
+   conversions of the convert and edge benches at every corner (CI run of commit 6fa011c).
 
 .. figure:: dac_layout.png
 
-   The drawn DAC, 309.4 x 165.9 um, by layout/dac.py.
+   The drawn DAC, 309.4 x 165.9 um, by layout/dac.py: seven upper elements of 8 units spread
+   over each 8 x 8 array, the binary groups and the extra unit at its centre, and the switch
+   strip below.
 
 .. figure:: controller_layout.png
 

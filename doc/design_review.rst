@@ -136,7 +136,8 @@ model as built. The table keeps the cases of the parts built so far.
        measured sign-off run.
      - The timepoints and CPU seconds that every conversion bench prints, the scratch
        conversions before and after the chopper (3.7 % more timepoints, 12 % more CPU time)
-       and the CPU time that .ci/run prints (133 min 25 s in the CI run of commit cd311b7),
+       and before and after element shuffling (2.0 % more timepoints, 25 % more CPU time),
+       and the CPU time that .ci/run prints (138 min 41 s in the CI run of commit 6fa011c),
        all in the failure notes.
    * - R11
      - x opens seven gate stages after clk rises. An output registered on the rising edge
@@ -146,9 +147,13 @@ model as built. The table keeps the cases of the parts built so far.
      - serious
      - chop reaches the chopper through a latch in the switch drivers that is transparent
        only while phase 1 is high, so the chopper changes state at the start of phase 1.
+       The controller registers the element vectors up_lo and up_hi on the falling edge,
+       and the decision selects between them in the drivers.
      - The row chop_after_phase2 on the convert bench at every corner, the least time from
-       x opening to a change of the chopper: 11.17, 18.50 and 10.59 ns at tt, slow_cold and
-       fast_hot in the CI run of commit 372dd13.
+       x opening to a change of the chopper: 10.79, 14.44 and 10.96 ns at tt, slow_cold and
+       fast_hot, and the row leg_before_phase2, the least time from the last move of a
+       leg's selected bit to the start of phase 2: 30.75, 42.58 and 24.45 ns, both in the
+       CI run of commit 6fa011c.
    * - R12
      - If lo and hi became element vectors, Dout, formed from lo[5:0] as k - 2, would be off
        by thousands of LSB (k = 30 with the pointer at 3 puts elements 3 to 5 in lo), the
@@ -159,9 +164,9 @@ model as built. The table keeps the cases of the parts built so far.
      - lo and hi stay level codes. The element vectors up_lo and up_hi are separate outputs
        to the switch drivers and the model. The layout fault moves a unit of an upper
        element onto another element's track.
-     - The controller bench's vector checks in every fine cycle (the logic_elements row:
-       TBD_ELEMENTS), its planted fault that advances the pointer by m + 1, and the
-       layout fault, caught by LVS in the DAC configuration.
+     - The controller bench's vector checks in every fine cycle (the logic_elements row,
+       0 of 71,223 failed in the CI run of commit 6fa011c), its planted fault that advances
+       the pointer by m + 1, and the layout fault, caught by LVS in the DAC configuration.
    * - R13
      - With mean unit errors a and b for the upper elements and the binary groups, level
        8m + n is off by (a - b) times a sawtooth of +-3.5 units, which shuffling cannot
@@ -173,8 +178,9 @@ model as built. The table keeps the cases of the parts built so far.
      - Every unit is wired to its track in the same way, and the dac bench prints the mean
        unit capacitance of each upper element and binary group from the extracted netlist
        and their largest relative difference.
-     - dac.segment_gain_error_pct (TBD_SEGMENT), and the model's sine rows, which take
-       every element's capacitance from the extracted DAC.
+     - dac.segment_gain_error_pct, 0.000 % at every corner in the CI run of commit 6fa011c,
+       where the extracted wiring adds 5.08 fF a unit to every element and group alike, and
+       the model's sine rows, which take every element's capacitance from the extracted DAC.
 
 One claim was not accepted. It put the DAC unit mismatch at 0.28 %, six times the plan's
 figure, from the kit's older per-device capacitor model (2.8 % over the square root of the
@@ -184,12 +190,16 @@ unit, and the specification asks for the mismatch of the kit's models. The datas
 the model that the mismatch comes from. Under the older model the SNDR row would fail, and
 element shuffling in the coarse DAC would be the answer. The model's records outside CI
 confirm it: five draws of the older model's unit mismatch gave 65.7 to 76.2 dB at tt
-(make records on commit 73d1e51).
+(make records on commit 73d1e51). With element shuffling built, the sine bench's stretch
+row on the older model reads 74.76 to 85.03 dB over five samples at each of the three
+corners (CI run of commit 6fa011c).
 
 The review also found one point sound without a failing case. Seven met2 tracks a channel
 suffice, because no channel borders more than five groups, and the drawn DAC gives every
 channel a slot for each of its seven groups. By the review's estimate, 8 LSB of level error
 needs about 3 fF of extra coupling on one group, several times what a channel's met2 under
-met4 can add. The dac bench reads at most 2.5 LSB on the extracted DAC (see the README), so
-the planted layout fault is one that LVS catches, a unit of the 32-unit group wired to the
-16-unit group's track.
+met4 can add. The dac bench read at most 2.5 LSB on that extracted DAC, so the planted
+layout fault was one that LVS catches, a unit of the 32-unit group wired to the 16-unit
+group's track. The array redrawn for element shuffling runs a track for each of its eleven
+elements and groups in met1 under a vss shield, and its layout fault wires a unit of u6 to
+u5's track.

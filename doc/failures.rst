@@ -400,6 +400,20 @@ Cost of element shuffling
    upper elements' vectors switch on the falling edge, where only a few gates moved before,
    and every timepoint now loads 104 more devices.
 
+CI time with element shuffling
+   The clean-clone CI run of commit 6fa011c took 27 min 39 s of wall time and 138 min 41 s
+   of CPU time on 8 cores, against 19 min 4 s and 115 min 34 s for commit 372dd13, and a
+   whole conversion took 56,071 to 64,966 timepoints and 411 to 471 CPU seconds, against
+   56,581 to 62,792 and 377 to 463. The conversion benches took 6.9 to 8.4 (edge), 7.2 to
+   7.9 (convert), 7.4 to 7.5 (mismatch) and 3.2 to 4.0 (sar) minutes of wall time. CI stays
+   under the hour, so the levers of the cost note were not tried. The time-outs stay half
+   again the slowest whole sign-off run on record (edge 46, convert 45, mismatch 40 and sar
+   19 minutes), which was made on a machine about three times slower before the chopper.
+   With the chopper's 12 % and the shuffling's 25 % from the scratch runs, an edge
+   conversion on that machine would take about 42 of its 46 minutes, so a run there could
+   time out. The first CI run of this change, on commit 1723597, took 30 min 5 s and
+   158 min 31 s with the leg row failing.
+
 Bench decks run outside signoff drew other mismatch
    Conversion decks copied out of signoff's run folders and run with plain ngspice, for a
    baseline and for the KLU check, read the first sample's supply current as 6.50 uA where

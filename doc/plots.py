@@ -80,10 +80,10 @@ def plot_sndr(run, label, output):
     markers = {"sndr": ("o", "C0", "C0"), "sndr_unchopped": ("o", "C7", "none"),
                "sndr_static": ("^", "C4", "none"), "sndr_older_mim": ("v", "C5", "none")}
     for index, corner in enumerate(CORNERS):
-        for offset, (name, label) in enumerate(rows.items()):
+        for offset, (name, legend) in enumerate(rows.items()):
             marker, color, face = markers[name]
             axes.plot([index + 0.1 * offset] * len(samples[name][corner]), samples[name][corner], marker,
-                      markersize=4, color=color, markerfacecolor=face, label=label if index == 0 else None)
+                      markersize=4, color=color, markerfacecolor=face, label=legend if index == 0 else None)
         if corner in nominal:
             axes.plot(index, nominal[corner], "s", markersize=5, color="C1", label="no mismatch" if index == 0 else None)
     axes.axhline(72, color="C3", linewidth=0.8, label="limit 72 dB")

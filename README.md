@@ -18,42 +18,46 @@ Build everything, then convert an input on the real-number model with ideal para
     make
     make convert VIN=0.25
 
-`make convert VIN="0.25 -0.8" PARAMS=file` converts several inputs, with a parameter file that a sine or convert bench wrote from its block simulations. One conversion on transistors, with the drawn DAC extracted, prints `code_1` beside `ideal_1`. The edge bench took 6.1 to 6.6 minutes of wall time at each corner in the CI run of commit 372dd13, and about three times as long on slower machines of the same kind:
+`make convert VIN="0.25 -0.8" PARAMS=file` converts several inputs, with a parameter file that a sine or convert bench wrote from its block simulations. One conversion on transistors, with the drawn DAC extracted, prints `code_1` beside `ideal_1`. The edge bench took 6.9 to 8.4 minutes of wall time at each corner in the CI run of commit 6fa011c, and about three times as long on slower machines of the same kind:
 
     signoff sim signoff/narzoom.toml edge --corner tt
 
 ## Results
 
-These figures come from the CI run of commit 372dd13 on a clean clone, on 2026-12-21. It passed its tests (170 passed, 2 listed misses) and ended SIGNOFF OPEN for narzoom, whose one open row is on the pending list, and SIGNOFF PASS for narzoom_dac, in 19 min 4 s of wall time and 115 min 34 s of CPU time. The run of commit cd311b7, before the chopper latch had its wire estimates, gave the same figures except the chopper timing (8.15 ns worst) and one DC code at fast_hot (2 LSB). Every row ran with chop_en high, except the one that names chop_en low. Transistor rows ran with the drawn DAC extracted and every other block as its schematic, and the model rows ran on parameters from block simulations at the same corner. doc/datasheet.rst has every corner, the noise estimates and the plots.
+These figures come from the CI run of commit 6fa011c on a clean clone, on 2026-12-22. It passed its tests (210 passed, 2 listed misses) and ended SIGNOFF OPEN for narzoom, whose one open row is on the pending list, and SIGNOFF PASS for narzoom_dac, in 27 min 39 s of wall time and 138 min 41 s of CPU time. Every row ran with chop_en and dem_en high, except the ones that name either of them low. Transistor rows ran with the drawn DAC extracted and every other block as its schematic, and the model rows ran on parameters from block simulations at the same corner, with the DAC's capacitances taken element by element from its extracted netlist. doc/datasheet.rst has every corner, the noise estimates and the plots.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
-| SNDR, 1.62 Vpp 0.49 Hz sine, five mismatch samples a corner | at least 72 dB | 78.41 dB | fast_hot | model |
-| the same with chop_en low | at least 72 dB | 74.03 dB | fast_hot | model |
-| SNDR with the comparator offset forced to ±24 mV | at least 72 dB | 82.77 dB | fast_hot | model |
-| SNDR stretch, without mismatch | at least 78 dB | 82.81 dB | fast_hot | model |
-| SFDR stretch, without mismatch | at least 86 dB | 94.3 dB | fast_hot | model |
-| model against transistors, three DC inputs, noise off | at most 8 LSB | 1 LSB | tt | model, transistors |
+| SNDR, 1.62 Vpp 0.49 Hz sine, five mismatch samples a corner | at least 72 dB | 83.02 dB | fast_hot | model |
+| the same with chop_en low | at least 72 dB | 75.13 dB | fast_hot | model |
+| the same with dem_en low | at least 72 dB | 82.09 dB | fast_hot | model |
+| the same with the kit's older MIM mismatch model added, stretch | at least 72 dB | 74.76 dB | fast_hot | model |
+| SNDR with the comparator offset forced to ±24 mV | at least 72 dB | 84.09 dB | fast_hot | model |
+| SNDR stretch, without mismatch | at least 78 dB | 83.63 dB | fast_hot | model |
+| SFDR stretch, without mismatch | at least 86 dB | 99.2 dB | fast_hot | model |
+| model against transistors, three DC inputs, noise off | at most 8 LSB | 1 LSB | fast_hot | model, transistors |
 | DC code error, three inputs inside ±1.1 V | at most 32 LSB | 1 LSB | tt | transistors |
 | code error beside a coarse transition | at most 64 LSB | 0 | every corner | transistors |
 | SAR code error in test mode | at most 1 coarse LSB | 0 | every corner | transistors |
-| DC code error under mismatch, two samples | at most 32 LSB | 3 LSB | tt | transistors |
+| DC code error under mismatch, two samples | at most 32 LSB | 1 LSB | tt | transistors |
 | supply current | at most 25 uA | 5.88 uA | tt | transistors |
-| time from x opening at the end of phase 2 to a change of the chopper | at least 0 ns | 10.59 ns | fast_hot | transistors |
-| DAC level error, 65 levels | at most 8 LSB | 2.50 LSB | fast_hot | drawn DAC |
+| time from x opening at the end of phase 2 to a change of the chopper | at least 0 ns | 10.79 ns | tt | transistors |
+| time from the last move of a leg's selected bit to the start of phase 2 | at least 0 ns | 24.45 ns | fast_hot | transistors |
+| DAC level error, 65 levels | at most 8 LSB | 1.79 LSB | fast_hot | drawn DAC |
 | OTA1 and OTA2 DC gain | at least 72 dB | 85.9 and 84.7 dB | slow_cold | schematic |
 | CMFB phase margins | at least 50 deg | 87.9 deg | fast_hot | schematic |
 | integrator loop phase margins, chopper switches in the loop | at least 60 deg | 89.0 deg | fast_hot | schematic |
 | bias start-up | at most 100 us | 1.74 us | slow_cold | schematic |
 | comparator offset sigma, 30 samples | at most 8 mV | 2.48 mV | tt | schematic |
-| auto-zero residual, chopper in its + state, ten samples | at most 73 uV | 4.70 uV | tt | schematic |
-| mean auto-zero residual of the two chopper states, ten samples | at most 7.3 uV | 0.36 uV | tt | schematic |
-| controller bench around the model, failed checks | 0 | 1 of 211,934, not met | | RTL |
+| auto-zero residual, chopper in its + state, ten samples | at most 73 uV | 8.39 uV | tt | schematic |
+| mean auto-zero residual of the two chopper states, ten samples | at most 7.3 uV | 0.46 uV | tt | schematic |
+| controller bench around the model, failed checks | 0 | 1 of 291,079, not met | | RTL |
+| upper element vectors in the same bench, failed checks | 0 | 0 of 71,223 | | RTL |
 | reset test, unknown outputs | 0 | 0 | | RTL |
 | routed controller, violations | 0 | 0 | | layout |
-| routed controller, hold slack at the slow and fast corners | at least 0 | 0.354 and 0.142 ns | | layout |
+| routed controller, hold slack at the slow and fast corners | at least 0 | 0.276 and 0.097 ns | | layout |
 
-The one open row is the controller bench's check at exactly −1.2 V, where it expects code 0 and reads 1 with the model's ideal parameters. The pending list gives its attempts. Noise figures and every SNDR are estimates from .noise and kT/C, because ngspice has no periodic noise analysis. The controller's own current, 0.77 uA from the routed flow's power at 12.8 kHz, is not in the transistor figure. Crossings of the supply, temperature and passive ranges are in doc/crossings.rst.
+The one open row is the controller bench's check at exactly −1.2 V, where it expects code 0 and reads 1 with the model's ideal parameters. The pending list gives its attempts. Noise figures and every SNDR are estimates from .noise and kT/C, because ngspice has no periodic noise analysis. The controller's own current, 0.82 uA from the routed flow's power at 12.8 kHz, is not in the transistor figure. Crossings of the supply, temperature and passive ranges are in doc/crossings.rst.
 
 ## Use
 
