@@ -10,9 +10,9 @@ import model_params
 LEVELS = 65
 LSB_PER_LEVEL = 512
 SIDES = (("p", "tp", "bp"), ("n", "tn", "bn"))
-ELEMENTS = [f"u{index}" for index in range(7)]
+UNITS = model_params.DAC_UNITS
+ELEMENTS = [net for net in UNITS if net.startswith("u")]
 GROUPS = ["0", "1", "2"]
-UNITS = dict({element: 8 for element in ELEMENTS}, **{"0": 1, "1": 2, "2": 4, "6": 1})
 
 
 def read_levels(path):

@@ -43,7 +43,7 @@ def main():
     static = model_run.sine(folder, "sine_static", path, extra=["dem_en=0"])
     print(f"sndr_static_db = {model_run.tone(static).sndr_db:.3f}")
 
-    # Repeat it with the DAC units drawn again at the kit's older per-device figure
+    # Repeat it with a draw at the kit's older per-device figure added to every DAC unit
     seed = model_params.older_seed(model_params.run_seed())
     older = folder / "older_mim.params"
     model_params.write(older, model_params.older_mim(parameters, seed), model_params.run_seed())

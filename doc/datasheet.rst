@@ -64,8 +64,8 @@ the binary groups of L mod 8, and at level 64 the extra unit as well. In the SAR
 upper elements are taken from u0 on. In the fine pass with dem_en high the controller takes
 each level's m elements cyclically from a pointer, and after each decision moves the pointer
 on by the m of the level that the decision chose (data-weighted averaging). Each element's
-mismatch then reaches the integrator as the first difference of a bounded sequence, and the
-decimator keeps about 2 % of it. The pointer starts at u0 in every conversion. The
+mismatch then reaches the integrator as the first difference of a bounded sequence, of
+which the decimator keeps only a small part. The pointer starts at u0 in every conversion. The
 controller sets the element vectors of both levels on the falling edge of clk, before
 phase 2, and the decision picks one of them in the switch drivers, as it picks the binary
 groups. With dem_en low every level takes its elements from u0, as a binary DAC would. The

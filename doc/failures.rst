@@ -439,15 +439,17 @@ Unequal top-plate coupling between groups
 
 Outermost track under the shield
    The array redrawn for element shuffling runs its tracks in met1 under a vss met3 shield
-   in each channel. Its first extraction still gave the outermost track of every channel
+   in each channel. Its first extraction (signoff extract, summed per net, while designing)
+   still gave the outermost track of every channel
    about 0.02 fF more coupling to the top plate than the others, because the straps' fringe
    reaches it through the gap beside the plates. The extra unit, a single unit on the last
    track of its channel, read 0.019 fF a unit above groups 0 and 1. A vss guard line now
    runs on each side of the tracks, and every net then couples 5.0788 fF a unit to its top
-   plate.
+   plate (the dac bench's extracted netlists at every corner in the CI run of commit 6fa011c).
 
 Units beside the dummy columns
-   Without a strap over the dummy columns, each unit in column 0 or 7 coupled 0.023 fF less
+   Without a strap over the dummy columns (signoff extract, while designing), each unit in
+   column 0 or 7 coupled 0.023 fF less
    to its top plate than the others, because it missed the fringe from a neighbour's strap.
    Element u4, with four such units, read 0.012 fF a unit below the binary groups. Each
    dummy column now carries a 1 um strap whose inner edge lies where a full strap's would.
@@ -557,6 +559,19 @@ No typical power from the flow
 
 Benches
 -------
+
+OTA benches wired to the binary DAC
+   The ota1 and ota2 benches place the DAC with its port list, and the first convert run on
+   the shuffled circuit (tt, schematic DAC, while designing) lost its model figures, because
+   the model's block simulation of the ota1 bench still wired seven binary groups and
+   ngspice failed on it. Both benches now set the same levels on the new legs, level 33
+   (group 0 and u0 to u3) in the running copy and level 32 (u0 to u3) in the open-loop copy.
+
+The dac bench's post script could not read the corner's models
+   The first segment printout simulated the MIM values with an op through the header that
+   signoff names to a post script, and the file was gone by the time the post script ran.
+   The deck now writes the value of one unit at the corner, and the post script reads it
+   beside the extracted wiring.
 
 Auto-zero residual blind to a broken auto-zero
    The ota1 bench took its operating point with the auto-zero switches closed, and even with
