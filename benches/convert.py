@@ -5,10 +5,11 @@ import pathlib
 import subprocess
 import sys
 
-import measure
-import model_params
-import model_run
-import post_convert
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "analysis"))
+import measure  # noqa: E402
+import model_params  # noqa: E402
+import model_run  # noqa: E402
+import post_convert  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 INPUTS = [-0.8511, 0.0207, 0.9374]

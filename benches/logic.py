@@ -4,7 +4,8 @@ import pathlib
 import subprocess
 import sys
 
-import ctrl_log
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "analysis"))
+import ctrl_log  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"

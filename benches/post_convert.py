@@ -1,8 +1,10 @@
 """Code readout of the convert and edge benches."""
 import os
+import pathlib
 import sys
 
-import measure
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "analysis"))
+import measure  # noqa: E402
 
 PERIOD = 1 / 12.8e3
 CONVERSION = 98 * PERIOD

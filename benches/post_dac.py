@@ -4,8 +4,9 @@ import os
 import pathlib
 import sys
 
-import measure
-import model_params
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "analysis"))
+import measure  # noqa: E402
+import model_params  # noqa: E402
 
 LEVELS = 65
 LSB_PER_LEVEL = 512

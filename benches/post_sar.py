@@ -1,8 +1,10 @@
 """SAR code readout of the sar bench."""
 import os
+import pathlib
 import sys
 
-import measure
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "analysis"))
+import measure  # noqa: E402
 
 PERIOD = 1 / 12.8e3
 COLUMNS = ["time", "vinp_src", "vinn_src", "vdd", "samp", "test_out"]

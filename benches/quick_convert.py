@@ -4,8 +4,9 @@ import pathlib
 import sys
 import tempfile
 
-import measure
-import model_run
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "analysis"))
+import measure  # noqa: E402
+import model_run  # noqa: E402
 
 
 def main():

@@ -5,9 +5,10 @@ import sys
 
 import numpy as np
 
-import measure
-import model_params
-import model_run
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "analysis"))
+import measure  # noqa: E402
+import model_params  # noqa: E402
+import model_run  # noqa: E402
 
 RAMP_CONVERSIONS = 262144
 RAMP_FROM = -1.25

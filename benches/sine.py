@@ -3,9 +3,10 @@ import os
 import pathlib
 import sys
 
-import measure
-import model_params
-import model_run
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "analysis"))
+import measure  # noqa: E402
+import model_params  # noqa: E402
+import model_run  # noqa: E402
 
 # Comparator offset forced onto the sine record, three times the offset row's sigma
 FORCED_OFFSET_MV = 24.0

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "analysis"))
 import measure  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")

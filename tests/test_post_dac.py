@@ -6,6 +6,7 @@ import sys
 import pytest
 
 BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "analysis"))
 sys.path.insert(0, BENCHES)
 import measure  # noqa: E402
 import model_params  # noqa: E402

@@ -7,8 +7,8 @@ import sys
 import numpy as np
 import pytest
 
-BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
-sys.path.insert(0, BENCHES)
+ANALYSIS = os.path.join(os.path.dirname(__file__), "..", "analysis")
+sys.path.insert(0, ANALYSIS)
 import measure  # noqa: E402
 import spectrum  # noqa: E402
 
@@ -199,7 +199,7 @@ def test_missing_record_fails(tmp_path):
 
 # command line
 def run_command(path):
-    return subprocess.run([sys.executable, os.path.join(BENCHES, "spectrum.py"), str(path)],
+    return subprocess.run([sys.executable, os.path.join(ANALYSIS, "spectrum.py"), str(path)],
                           capture_output=True, text=True)
 
 

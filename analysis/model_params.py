@@ -342,7 +342,7 @@ def derive(folder):
 
 def write(path, parameters, seed):
     """The parameter file that the model reads."""
-    lines = ["# narzoom model parameters, written by benches/model_params.py from block simulations",
+    lines = ["# narzoom model parameters, written by analysis/model_params.py from block simulations",
              f"# corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, sample seed {os.environ.get('SIGNOFF_SEED', 'none')}"]
     lines += [f"{name} {value:.9g}" for name, value in parameters.items()]
     lines.append(f"seed {seed}")

@@ -89,7 +89,8 @@ Other targets:
 | rtl | the controller, its d_cosim wrapper and the loop constants |
 | model | the real-number model of the analog core and the testbench that runs it with the controller |
 | flow | the script, configuration and constraints of the controller's OpenROAD flow |
-| benches | ngspice benches under the names that the limits use, the model's parameter script, the FFT and the other measurement scripts |
+| benches | ngspice benches under the names that the limits use, the Python benches and the scripts that read the decks' outputs |
+| analysis | the measurement library that the benches, the tests and the plots share: code readout, the FFT, runs of the model, the model's parameters from block simulations and the parser of the controller bench's log |
 | layout | the gdstk script that draws the DAC, and the scripts that render the DAC's and the controller's pictures |
 | signoff | the two configurations (the whole converter, and the drawn DAC alone), their locked limits and the pending list |
 | crossings | the configuration that runs the block benches at the crossings of the specification's ranges |
