@@ -120,9 +120,10 @@ def gate_head(draw, x, edge, direction):
 def mosfet(draw, kind, x, top, width, heads, length, end, inner):
     """one diffusion with a gate of the given length between each pair of terminals
 
-    heads holds +1 or -1 for each gate, a contact above or below the diffusion, and end and
-    inner are the lengths of the outer and inner terminals. Returns the terminal centres,
-    their met1 extents, the gate centres and the head heights.
+    heads holds +1 or -1 for each gate, a contact above or below the diffusion, or 0 for a
+    bare gate that another device's poly reaches. end and inner are the lengths of the outer
+    and inner terminals. Returns the terminal centres, their met1 extents, the gate centres
+    and the head heights (None for a bare gate).
     """
     bottom = top - width
     lengths = [end] + [inner] * (len(heads) - 1) + [end]
@@ -139,6 +140,10 @@ def mosfet(draw, kind, x, top, width, heads, length, end, inner):
     extents = [contact_column(draw, centre, bottom, top) for centre in terminals]
     heights = []
     for centre, head in zip(gates, heads):
+        if head == 0:
+            draw.rect(POLY, centre - length / 2, bottom - 0.15, centre + length / 2, top + 0.15)
+            heights.append(None)
+            continue
         edge = top if head > 0 else bottom
         far = bottom - 0.15 if head > 0 else top + 0.15
         draw.rect(POLY, centre - length / 2, far, centre + length / 2, edge + head * 0.3)
