@@ -39,15 +39,19 @@ build/model/narzoom_run: model/narzoom_run.sv model/narzoom_model.sv rtl/narzoom
 		--Mdir build/model/obj model/narzoom_run.sv model/narzoom_model.sv rtl/narzoom_ctrl.sv > /dev/null
 	cp build/model/obj/Vnarzoom_run $@
 
-# drawn DAC
-gds: build/gds/dac.gds
+# drawn DAC and comparator
+gds: build/gds/dac.gds build/gds/comparator.gds
 
-build/gds/dac.gds: layout/dac.py
+build/gds/dac.gds: layout/dac.py layout/drawing.py
 	$(PYTHON) layout/dac.py $@
 
-# DAC layout picture for the docs, committed with its generator
-picture: build/gds/dac.gds
+build/gds/comparator.gds: layout/comparator.py layout/drawing.py
+	$(PYTHON) layout/comparator.py $@
+
+# layout pictures for the docs, committed with their generator
+picture: build/gds/dac.gds build/gds/comparator.gds
 	$(or $(PYTHON_EXE),python3) layout/picture.py build/gds/dac.gds doc/dac_layout.png
+	$(or $(PYTHON_EXE),python3) layout/picture.py build/gds/comparator.gds doc/comparator_layout.png 800 690
 
 # controller through the stock OpenROAD flow
 flow: build/flow/results/sky130hd/narzoom_ctrl/base/6_final.gds

@@ -10,8 +10,11 @@ from drawing import (BOUNDARY, LI, LICON, LVTN, MCON, MET1, MET2, MET3, NSDM, NW
 PORTS = "vdd vss tp tn x2p x2n sel selb clk dec decb".split()
 
 # Rows
+# The tallest pfet of the top row is 1 um wide, and the mux pfets are 4 um wide.
 N_BOTTOM = 0.0
 P_TOP = 4.2
+P_WIDEST = 1.0
+MUX_P_WIDTH = 4.0
 HEAD = 0.415
 GAP = 0.65
 PAIR_GAP = 0.65
@@ -115,13 +118,18 @@ class Comparator:
             self.add_track(net, P_TOP + 1.2 + index * TRACK_PITCH)
         for index, net in enumerate(LOWER_TRACKS):
             self.add_track(net, N_BOTTOM - 1.7 - index * TRACK_PITCH)
-        self.rail_vdd = max(self.tracks.values()) + 1.0
-        self.rail_vss = min(self.tracks.values()) - 1.0
+        self.rail_vdd = P_TOP + 1.2 + len(UPPER_TRACKS) * TRACK_PITCH + 0.2
+        self.rail_vss = N_BOTTOM - 1.7 - len(LOWER_TRACKS) * TRACK_PITCH - 0.2
+
+        # Rows under the vss rail, their heads clear of it
         self.tail_top = self.rail_vss - 1.1
         self.mux_p_top = self.tail_top - 3.2
+        mux_bottom = self.mux_p_top - MUX_P_WIDTH
         for index, net in enumerate(MUX_TRACKS):
-            self.add_track(net, self.mux_p_top - 4.0 - 1.2 - index * TRACK_PITCH)
-        self.rail_mux = min(self.tracks.values()) - 1.0
+            self.add_track(net, mux_bottom - 1.2 - index * TRACK_PITCH)
+        self.rail_mux = mux_bottom - 1.2 - len(MUX_TRACKS) * TRACK_PITCH - 0.2
+        self.tail_device = Device("n", 0.42, 8.0, ["vss", "tail"], ["clk"], 1)
+        self.tail_device.at(-self.tail_device.size / 2, self.tail_top)
 
     def add_track(self, net, y):
         if net in ("vdd", "vss"):
@@ -225,8 +233,8 @@ class Comparator:
 
         # Mux switches either side of the tail device, below the vss rail
         mux_n = Device("n", 2.0, 0.5, ["x2p", "inp", "tn"], ["sel", "selb"], -1, low_vt=True)
-        mux_n.at(-4.5 - 0.8 - mux_n.size, self.tail_top)
-        mux_p = Device("p", 4.0, 0.5, ["x2p", "inp", "tn"], ["selb", "sel"], -1, low_vt=True)
+        mux_n.at(self.tail_device.x - 0.8 - mux_n.size, self.tail_top)
+        mux_p = Device("p", MUX_P_WIDTH, 0.5, ["x2p", "inp", "tn"], ["selb", "sel"], -1, low_vt=True)
         mux_p.at(mux_n.x, self.mux_p_top)
 
         return {"pair": pair, "pair_dummy": pair_dummy, "latch_n": latch_n, "latch_p": latch_p,
@@ -262,11 +270,9 @@ class Comparator:
             self.draw.port(MET1, mux_n.terminals[index], mux_n.terminal_x[index], middle)
 
     def tail(self):
-        tail = Device("n", 0.42, 8.0, ["vss", "tail"], ["clk"], 1)
-        tail.at(-tail.size / 2, self.tail_top)
-        tail.place(self.draw)
-        self.connect(tail, LOWER_TRACKS + ["clk"], "vss", self.rail_vss)
-        return tail
+        """tail device on the centre line, its gate line running straight up to clk between the halves"""
+        self.tail_device.place(self.draw)
+        self.connect(self.tail_device, LOWER_TRACKS + ["clk"], "vss", self.rail_vss)
 
     def end_block(self, x):
         """inverters and SR latch beyond the N half"""
@@ -344,7 +350,7 @@ class Comparator:
         self.draw.via1(outer, self.rail_mux)
 
         # Draw the wells
-        self.draw.rect(NWELL, outer - 0.6, P_TOP - 1.0 - 0.18, right + 0.5, self.rail_vdd + 0.5)
+        self.draw.rect(NWELL, outer - 0.6, P_TOP - P_WIDEST - 0.18, right + 0.5, self.rail_vdd + 0.5)
         self.draw.rect(NWELL, mux_left - 0.5, self.mux_p_top + 0.18, mux_right + 0.5, self.rail_mux - 0.5)
 
         # Label the rails and tracks
