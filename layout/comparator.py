@@ -231,7 +231,7 @@ class Comparator:
         p_dummy = Device("p", 0.42, 0.15, ["vdd", "vdd"], ["vdd"], 1)
         p_dummy.at(drain_reset.x - GAP - p_dummy.size, P_TOP)
 
-        # Mux switches either side of the tail device, below the vss rail
+        # Mux switches either side of the tail device, below the vss rail and away from the latch
         mux_n = Device("n", 2.0, 0.5, ["x2p", "inp", "tn"], ["sel", "selb"], -1, low_vt=True)
         mux_n.at(self.tail_device.x - 0.8 - mux_n.size, self.tail_top)
         mux_p = Device("p", MUX_P_WIDTH, 0.5, ["x2p", "inp", "tn"], ["selb", "sel"], -1, low_vt=True)
@@ -270,12 +270,15 @@ class Comparator:
             self.draw.port(MET1, mux_n.terminals[index], mux_n.terminal_x[index], middle)
 
     def tail(self):
-        """tail device on the centre line, its gate line running straight up to clk between the halves"""
+        """tail device on the centre line
+
+        Its gate line runs straight up to clk on the centre line, where it passes both halves alike.
+        """
         self.tail_device.place(self.draw)
         self.connect(self.tail_device, LOWER_TRACKS + ["clk"], "vss", self.rail_vss)
 
     def end_block(self, x):
-        """inverters and SR latch beyond the N half"""
+        """inverters and SR latch beyond the N half, where the latch tracks run on side by side"""
         # Inverters, the lvt nfets under the long pfets on one poly each
         inverter_p = Device("p", 0.42, 2.0, ["setp", "vdd", "setn"], ["latchp", "latchn"], 1).at(x, P_TOP)
         shift = inverter_p.end + inverter_p.length / 2 - (0.75 + 0.15 / 2)
