@@ -414,6 +414,15 @@ CI time with element shuffling
    time out. The first CI run of this change, on commit 1723597, took 30 min 5 s and
    158 min 31 s with the leg row failing.
 
+Cost of the drawn comparator
+   The extracted comparator holds 39 MOSFETs (the input pair as four fingers and six
+   dummies) and 105 extracted capacitors in place of the schematic's 31 devices. The same
+   30-cycle scratch run of the edge deck at tt, run side by side on commit 0ddced3 and on
+   the drawn cell of commit 9f7a2f4 with the comparator's layout key, took 13,702 and 13,881
+   timepoints and 85.6 and 83.2 CPU seconds of transient analysis: 1.3 % more timepoints and
+   no CPU time beyond the spread between two runs. The comparator then joined the
+   whole-converter benches extracted.
+
 Bench decks run outside signoff drew other mismatch
    Conversion decks copied out of signoff's run folders and run with plain ngspice, for a
    baseline and for the KLU check, read the first sample's supply current as 6.50 uA where
@@ -475,6 +484,22 @@ Comparator latch halfway after the operating point
    In the dac bench the comparator's output latch sat between its states after the
    operating point and drew 18 uA. The bench strobes the comparator once in its first slot,
    which only settles.
+
+Drawn comparator
+----------------
+
+Decision 1.8 times slower when drawn
+   The extracted cell decides a 1 mV overdrive in 37.8 ns at tt and 46.3 ns at slow_cold,
+   against 20.9 and 25.0 ns for the schematic (comparator bench, no mismatch). With every
+   extracted capacitor taken out of a scratch copy of the netlist the delay was 22.8 ns,
+   and the wiring of latchp and latchn (9.7 fF each, much of it over the n-well of the
+   pfets) accounts for about 9 ns of the rest and drainp and drainn (6.9 fF each) for about
+   4 ns. A 1.2 um track pitch and a shield between the latch tracks each left the delay at
+   about 38 ns, so both were taken out again. Inverters beside the centre line would shorten
+   the latch tracks, but they were not tried, because the inverters and the SR latch are
+   kept at one end, away from the input pair. The decision still
+   lands far inside half a strobe period, and the whole converter's timing rows hold on the
+   drawn cell.
 
 Model
 -----
