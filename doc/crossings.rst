@@ -240,3 +240,18 @@ gains of 85.0 and 84.1 dB, CMFB phase margins of 90.4 and 88.2 deg, loop phase m
 90.9 and 89.3 deg for integrators 1 and 2, and a DAC level error of 1.40 LSB, against 2.50 LSB
 at fast_hot on the binary DAC. The SAR code error is 0 at every crossing, and the mean of the
 two chopper states' summing-node residual is at most 0.016 uV (slow_cold_rc_low).
+
+Drawn comparator
+----------------
+
+The comparator's bench ran again at the four crossings on its extracted cell
+(``signoff sim crossings/narzoom_crossings.toml comparator -j 1``, on the working tree of
+commit c544353), with the same five seeds. The offset sigma is 2.03 to 2.04 mV at every
+crossing, against 2.24 to 2.60 mV for the schematic, and each sample's offset moves by
+0.34 mV at most across the crossings. The worst sample's decision at 1 mV overdrive takes
+38.9 ns at fast_hot_1v7, 42.3 ns at slow_cold_1v9, 46.8 ns at slow_cold_rc_low and 37.7 ns at
+fast_hot_rc_high, about 1.8 times the schematic's, as at the sign-off corners.
+
+The sar bench, whose conversions run on the extracted DAC and comparator, ran again at the
+four crossings on the same working tree (``signoff sim crossings/narzoom_crossings.toml sar
+-j 2``). Its six SAR codes equal the ideal ones at every crossing.

@@ -168,11 +168,13 @@ and 32767 without wrapping.
 Results
 -------
 
-Every figure below comes from the CI run of commit 6fa011c on a clean clone (2026-12-22,
-``signoff run`` of both configurations), except where a row names a record made outside CI.
-The source column says where a figure comes from: transistors with the drawn DAC extracted
-and every other block as its schematic, a block schematic alone, the drawn DAC alone, the
-real-number model, or the controller's RTL and routed layout. The converter runs with
+Every figure below comes from the CI run of commit c544353 on a clean clone (2026-12-22,
+``signoff run`` of the three configurations), except where a row names a record made outside
+CI. The source column says where a figure comes from: transistors with the drawn DAC and
+comparator extracted and every other block as its schematic, a block schematic alone, a
+drawn block alone, the real-number model, or the controller's RTL and routed layout. The
+model's parameters come from block simulations at the same corner, with the DAC's
+capacitances and the comparator's offsets and input capacitance from their extracted cells. The converter runs with
 chop_en and dem_en high in every row except the ones that name either of them low.
 
 .. list-table:: Converter
@@ -187,44 +189,44 @@ chop_en and dem_en high in every row except the ones that name either of them lo
      - Source
    * - SNDR, 1.62 Vpp 0.49 Hz sine, worst of five mismatch samples
      - >= 72 dB
-     - 83.68 dB
-     - 84.35 dB
-     - 83.02 dB
+     - 83.91 dB
+     - 84.44 dB
+     - 83.09 dB
      - model
    * - SNDR without mismatch (stretch 78 dB)
      -
-     - 84.45 dB
+     - 84.46 dB
      - 85.19 dB
      - 83.63 dB
      - model
    * - SFDR without mismatch (stretch 86 dB)
      -
-     - 99.5 dB
-     - 100.9 dB
-     - 99.2 dB
+     - 99.6 dB
+     - 101.0 dB
+     - 99.8 dB
      - model
    * - SNDR with chop_en low, worst of the same five mismatch samples
      - >= 72 dB
-     - 76.14 dB
-     - 78.64 dB
-     - 75.13 dB
+     - 76.25 dB
+     - 78.63 dB
+     - 75.16 dB
      - model
    * - SNDR with dem_en low, worst of the same five mismatch samples
      - >= 72 dB
-     - 82.65 dB
-     - 83.60 dB
-     - 82.09 dB
+     - 82.90 dB
+     - 83.61 dB
+     - 82.19 dB
      - model
    * - SNDR with every DAC unit drawn again from the kit's older per-device mismatch
        model, worst of five samples (stretch 72 dB, a sensitivity)
      -
-     - 74.89 dB
-     - 75.01 dB
-     - 74.76 dB
+     - 74.74 dB
+     - 74.82 dB
+     - 74.66 dB
      - model
    * - SNDR with the comparator offset forced to +-24 mV
      - >= 72 dB
-     - 84.73 dB
+     - 84.74 dB
      - 85.32 dB
      - 84.09 dB
      - model
@@ -233,39 +235,39 @@ chop_en and dem_en high in every row except the ones that name either of them lo
      - 1 LSB
      - 1 LSB
      - 1 LSB
-     - transistors, extracted DAC
+     - transistors, extracted DAC and comparator
    * - Code error beside a coarse transition (x = 40.52)
      - <= 64 LSB
      - 0
      - 0
      - 0
-     - transistors, extracted DAC
+     - transistors, extracted DAC and comparator
    * - SAR code error in test mode, six inputs
      - <= 1
      - 0
      - 0
      - 0
-     - transistors, extracted DAC
+     - transistors, extracted DAC and comparator
    * - DC code error under mismatch, two samples
      - <= 32 LSB
      - 1 LSB
      -
      -
-     - transistors, extracted DAC
+     - transistors, extracted DAC and comparator
    * - Least time from the DAC leaving the summing nodes (x opening at the end of phase 2)
        to a change of the chopper, three DC conversions
      - >= 0 ns
      - 10.79 ns
      - 14.44 ns
      - 10.96 ns
-     - transistors, extracted DAC
+     - transistors, extracted DAC and comparator
    * - Least time from the last move of a leg's selected bit to the start of phase 2,
        three DC conversions
      - >= 0 ns
-     - 30.75 ns
-     - 42.58 ns
-     - 24.45 ns
-     - transistors, extracted DAC
+     - 30.77 ns
+     - 42.52 ns
+     - 24.53 ns
+     - transistors, extracted DAC and comparator
    * - Model against transistors on the three DC inputs, noise off
      - <= 8 LSB
      - 0
@@ -283,13 +285,13 @@ chop_en and dem_en high in every row except the ones that name either of them lo
      - 5.88 uA
      - 5.65 uA
      - 7.05 uA
-     - transistors, extracted DAC
+     - transistors, extracted DAC and comparator
    * - Reference current, each of vrefp and vrefn
      -
      - 0.068 uA
      - 0.077 uA
-     - 0.061 uA
-     - transistors, extracted DAC
+     - 0.060 uA
+     - transistors, extracted DAC and comparator
    * - DAC level error, 65 levels
      - <= 8 LSB
      - 1.26 LSB
@@ -340,8 +342,12 @@ supply current at tt from 5.88 uA to 6.70 uA.
      - schematic
    * - Comparator offset sigma, 30 samples
      - <= 8 mV
-     - 2.48 mV (tt)
-     - schematic
+     - 2.45 mV (tt)
+     - drawn comparator, extracted
+   * - The same in the drawn comparator's own configuration
+     - <= 8 mV
+     - 2.45 mV (tt)
+     - drawn comparator alone
    * - Summing-node residual after auto-zero, chopper in its + state, ten samples
      - <= 73 uV
      - 8.39 uV (tt)
@@ -421,9 +427,9 @@ at each corner without mismatch.
      - 58.5 uV
      - 95.1 uV
    * - Comparator noise each decision
-     - 460 uV
-     - 466 uV
-     - 503 uV
+     - 418 uV
+     - 418 uV
+     - 458 uV
 
 With chop_en low the frozen error reaches the code one to one, and it is the largest term of
 the noise budget. With chop_en high the + - - + sequence cancels it. On the model with ideal
@@ -446,13 +452,65 @@ mismatch sample draws every unit, every transistor and every other capacitor of 
 that feed the model.
 
 Element shuffling shapes the mismatch of the upper elements, and with the combined models'
-small unit mismatch it gains about 1 dB: the worst of five samples at tt is 83.68 dB with
-dem_en high and 82.65 dB with dem_en low. The sine bench also adds to every DAC unit a
+small unit mismatch it gains about 1 dB: the worst of five samples at tt is 83.91 dB with
+dem_en high and 82.90 dB with dem_en low. The sine bench also adds to every DAC unit a
 draw from the kit's older per-device model, sigma(dC/C) = 0.028/sqrt(W L) or 0.28 % a unit,
 from a seed fixed by each sample, and runs the default mode on it. Its 15 records over the three
-corners read 74.76 to 85.03 dB, all above 72 dB (CI run of commit 6fa011c). The draws are
+corners read 74.66 to 84.92 dB, all above 72 dB (CI run of commit c544353). The draws are
 made in Python on the model's unit values, not by the kit's model in ngspice, and the row
 is a stretch row that gates nothing.
+
+Drawn comparator
+----------------
+
+The comparator is drawn by layout/comparator.py in 40.1 x 33.4 um (1,338 um2). Each input
+device is two fingers, interdigitated with the other's, with a dummy at each end, and the cross-coupled pairs and the precharge devices are mirrored about the
+pair's centre line, so latchp and latchn, drainp and drainn see the same wiring. The mux
+switches sit below the tail device, and the inverters and the SR latch at one end. Every
+transistor row of the converter, the comparator's offset row and the model's comparator
+parameters come from its extracted netlist: 39 MOSFETs (the input pair's four fingers and
+six dummies among them) and 151 fF of wiring capacitance, most of it between vdd and vss.
+
+The table sets the extracted cell beside its schematic. The offsets and delays come from
+the comparator bench without mismatch (``signoff sim signoff/narzoom_comparator.toml
+comparator --samples 0``, with and without ``--schematic``, on commit c544353, outside CI),
+the input capacitance from the sine bench's block simulations, and the offset sigma from
+30 mismatch samples at tt. The extracted column of those two comes from the CI run of
+commit c544353 and the schematic column from the CI run of commit 0ddced3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, extracted (schematic)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Offset in the fine pass, no mismatch
+     - -0.16 mV (-0.22 mV)
+     - -0.16 mV (-0.22 mV)
+     - -0.16 mV (-0.28 mV)
+   * - Offset in the SAR pass, no mismatch
+     - -0.12 mV (-0.22 mV)
+     - -0.12 mV (-0.22 mV)
+     - -0.12 mV (-0.28 mV)
+   * - Decision delay at 1 mV overdrive
+     - 37.8 ns (20.9 ns)
+     - 46.3 ns (25.0 ns)
+     - 37.6 ns (21.5 ns)
+   * - Input capacitance, each input
+     - 47.5 fF (39.2 fF)
+     - 43.1 fF (34.8 fF)
+     - 49.0 fF (40.7 fF)
+   * - Offset sigma, 30 samples
+     - 2.45 mV (2.48 mV)
+     -
+     -
+
+The offsets keep their sign, so an input of exactly zero still resolves to dec = 1, as the
+loop's model does. The latch wiring makes the decision about 1.8 times slower, which the
+design failures describe. It still lands far inside half a strobe period, and the timing
+rows of the converter hold on the drawn cell.
 
 Records outside CI
 ------------------
@@ -461,8 +519,9 @@ Records outside CI
 simulations, and two transistor conversions, one at +1.19 V and one at the edge bench's
 input with chop_en low (``signoff sim records/narzoom_records.toml records over_range
 unchopped --corner tt``). They ran on 2026-12-22 on a working tree whose circuits, benches,
-controller and model are those of commit 6fa011c, with chop_en and dem_en high except in
-the unchopped conversion.
+controller and model are those of commit 6fa011c, before the comparator was drawn, so its
+schematic stood in the transistor conversions and its block simulations. chop_en and dem_en
+were high except in the unchopped conversion.
 
 .. list-table::
    :header-rows: 1
@@ -499,24 +558,30 @@ Plots
 .. figure:: spectrum.png
 
    Spectrum of the model's sine record at tt without mismatch, chop_en and dem_en high (CI
-   run of commit 6fa011c).
+   run of commit c544353).
 
 .. figure:: sndr.png
 
    Model SNDR at each corner: five mismatch samples with chop_en and dem_en high, with
    chop_en low, with dem_en low and with the older MIM mismatch model added, and the run
-   without mismatch (CI run of commit 6fa011c).
+   without mismatch (CI run of commit c544353).
 
 .. figure:: code_error.png
 
    Code error against input: a model sweep at tt with the noise off, and the transistor
-   conversions of the convert and edge benches at every corner (CI run of commit 6fa011c).
+   conversions of the convert and edge benches at every corner (CI run of commit c544353).
 
 .. figure:: dac_layout.png
 
    The drawn DAC, 309.4 x 165.9 um, by layout/dac.py: seven upper elements of 8 units spread
    over each 8 x 8 array, the binary groups and the extra unit at its centre, and the switch
    strip below.
+
+.. figure:: comparator_layout.png
+
+   The drawn comparator, 40.1 x 33.4 um, by layout/comparator.py: the mux below the tail
+   device, the input pair and the latch mirrored about the centre line, and the inverters
+   and SR latch at the right end.
 
 .. figure:: controller_layout.png
 

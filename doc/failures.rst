@@ -423,6 +423,18 @@ Cost of the drawn comparator
    no CPU time beyond the spread between two runs. The comparator then joined the
    whole-converter benches extracted.
 
+CI time with the drawn comparator
+   The whole sign-off run of commit 27fd899, the first with the comparator extracted in the
+   converter, took 28 min 0 s, and its conversion benches took at most 8.0 (edge), 8.7
+   (convert), 8.1 (mismatch) and 3.7 (sar) minutes of wall time at their slowest corner.
+   The time-outs are now half again those figures: edge 13, convert 14, mismatch 13 and sar
+   6 minutes, in place of the 46, 45, 40 and 19 minutes taken from a machine about three
+   times slower before the chopper. The clean-clone CI run of commit c544353 then took
+   30 min 38 s of wall time and 150 min 45 s of CPU time, and its conversion benches 7.4 to
+   9.4, 7.6 to 8.7, 7.9 and 3.5 to 3.9 minutes, so the slowest used 72 % of its time-out. A whole conversion took
+   55,312 to 65,344 timepoints and 436 to 561 CPU seconds of transient analysis. A machine
+   as slow as the earlier one would now time out in every conversion bench.
+
 Bench decks run outside signoff drew other mismatch
    Conversion decks copied out of signoff's run folders and run with plain ngspice, for a
    baseline and for the KLU check, read the first sample's supply current as 6.50 uA where

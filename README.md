@@ -18,23 +18,23 @@ Build everything, then convert an input on the real-number model with ideal para
     make
     make convert VIN=0.25
 
-`make convert VIN="0.25 -0.8" PARAMS=file` converts several inputs, with a parameter file that a sine or convert bench wrote from its block simulations. One conversion on transistors, with the drawn DAC and comparator extracted, prints `code_1` beside `ideal_1`. The edge bench took 6.9 to 8.4 minutes of wall time at each corner in the CI run of commit 6fa011c, and about three times as long on slower machines of the same kind:
+`make convert VIN="0.25 -0.8" PARAMS=file` converts several inputs, with a parameter file that a sine or convert bench wrote from its block simulations. One conversion on transistors, with the drawn DAC and comparator extracted, prints `code_1` beside `ideal_1`. The edge bench took 7.4 to 9.4 minutes of wall time at each corner in the CI run of commit c544353:
 
     signoff sim signoff/narzoom.toml edge --corner tt
 
 ## Results
 
-These figures come from the CI run of commit 6fa011c on a clean clone, on 2026-12-22. It passed its tests (210 passed, 2 listed misses) and ended SIGNOFF OPEN for narzoom, whose one open row is on the pending list, and SIGNOFF PASS for narzoom_dac, in 27 min 39 s of wall time and 138 min 41 s of CPU time. Every row ran with chop_en and dem_en high, except the ones that name either of them low. Transistor rows ran with the drawn DAC extracted and every other block as its schematic, and the model rows ran on parameters from block simulations at the same corner, with the DAC's capacitances taken element by element from its extracted netlist. doc/datasheet.rst has every corner, the noise estimates and the plots.
+These figures come from the CI run of commit c544353 on a clean clone, on 2026-12-22. It passed its tests (210 passed, 2 listed misses) and ended SIGNOFF OPEN for narzoom, whose one open row is on the pending list, and SIGNOFF PASS for narzoom_comparator and narzoom_dac, in 30 min 38 s of wall time and 150 min 45 s of CPU time. Every row ran with chop_en and dem_en high, except the ones that name either of them low. Rows marked transistors ran with the drawn DAC and comparator extracted and every other block as its schematic. Rows marked model ran on parameters from block simulations at the same corner, with the DAC's capacitances taken element by element and the comparator's offsets and input capacitance from their extracted netlists. Drawn DAC marks the extracted DAC alone, loaded by the comparator's schematic, and drawn comparator the extracted comparator alone. Every figure marked transistors, model or drawn comparator therefore comes from the extracted comparator. doc/datasheet.rst has every corner, the noise estimates and the plots.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
-| SNDR, 1.62 Vpp 0.49 Hz sine, five mismatch samples a corner | at least 72 dB | 83.02 dB | fast_hot | model |
-| the same with chop_en low | at least 72 dB | 75.13 dB | fast_hot | model |
-| the same with dem_en low | at least 72 dB | 82.09 dB | fast_hot | model |
-| the same with the kit's older MIM mismatch model added, stretch | at least 72 dB | 74.76 dB | fast_hot | model |
+| SNDR, 1.62 Vpp 0.49 Hz sine, five mismatch samples a corner | at least 72 dB | 83.09 dB | fast_hot | model |
+| the same with chop_en low | at least 72 dB | 75.16 dB | fast_hot | model |
+| the same with dem_en low | at least 72 dB | 82.19 dB | fast_hot | model |
+| the same with the kit's older MIM mismatch model added, stretch | at least 72 dB | 74.66 dB | fast_hot | model |
 | SNDR with the comparator offset forced to ±24 mV | at least 72 dB | 84.09 dB | fast_hot | model |
 | SNDR stretch, without mismatch | at least 78 dB | 83.63 dB | fast_hot | model |
-| SFDR stretch, without mismatch | at least 86 dB | 99.2 dB | fast_hot | model |
+| SFDR stretch, without mismatch | at least 86 dB | 99.6 dB | tt | model |
 | model against transistors, three DC inputs, noise off | at most 8 LSB | 1 LSB | fast_hot | model, transistors |
 | DC code error, three inputs inside ±1.1 V | at most 32 LSB | 1 LSB | tt | transistors |
 | code error beside a coarse transition | at most 64 LSB | 0 | every corner | transistors |
@@ -42,13 +42,14 @@ These figures come from the CI run of commit 6fa011c on a clean clone, on 2026-1
 | DC code error under mismatch, two samples | at most 32 LSB | 1 LSB | tt | transistors |
 | supply current | at most 25 uA | 5.88 uA | tt | transistors |
 | time from x opening at the end of phase 2 to a change of the chopper | at least 0 ns | 10.79 ns | tt | transistors |
-| time from the last move of a leg's selected bit to the start of phase 2 | at least 0 ns | 24.45 ns | fast_hot | transistors |
+| time from the last move of a leg's selected bit to the start of phase 2 | at least 0 ns | 24.53 ns | fast_hot | transistors |
 | DAC level error, 65 levels | at most 8 LSB | 1.79 LSB | fast_hot | drawn DAC |
 | OTA1 and OTA2 DC gain | at least 72 dB | 85.9 and 84.7 dB | slow_cold | schematic |
 | CMFB phase margins | at least 50 deg | 87.9 deg | fast_hot | schematic |
 | integrator loop phase margins, chopper switches in the loop | at least 60 deg | 89.0 deg | fast_hot | schematic |
 | bias start-up | at most 100 us | 1.74 us | slow_cold | schematic |
-| comparator offset sigma, 30 samples | at most 8 mV | 2.48 mV | tt | schematic |
+| comparator offset sigma, 30 samples | at most 8 mV | 2.45 mV | tt | drawn comparator |
+| the same in the drawn comparator's own configuration | at most 8 mV | 2.45 mV | tt | drawn comparator |
 | auto-zero residual, chopper in its + state, ten samples | at most 73 uV | 8.39 uV | tt | schematic |
 | mean auto-zero residual of the two chopper states, ten samples | at most 7.3 uV | 0.46 uV | tt | schematic |
 | controller bench around the model, failed checks | 0 | 1 of 291,079, not met | | RTL |
