@@ -51,7 +51,7 @@ build/gds/comparator.gds: layout/comparator.py layout/drawing.py
 # layout pictures for the docs, committed with their generator
 picture: build/gds/dac.gds build/gds/comparator.gds
 	$(or $(PYTHON_EXE),python3) layout/picture.py build/gds/dac.gds doc/dac_layout.png
-	$(or $(PYTHON_EXE),python3) layout/picture.py build/gds/comparator.gds doc/comparator_layout.png 800 690
+	$(or $(PYTHON_EXE),python3) layout/picture.py build/gds/comparator.gds doc/comparator_layout.png
 
 # controller through the stock OpenROAD flow
 flow: build/flow/results/sky130hd/narzoom_ctrl/base/6_final.gds

@@ -408,7 +408,7 @@ sides with OTA1 in auto-zero, integrated from the conversion rate upwards. It is
 every conversion and takes the chopper's sign in each fine cycle. The sampled noise of each
 fine cycle adds the DAC's kT/C on both sides to the same OTA noise. The comparator's noise
 is the kT/C of its input capacitance. The table gives the terms that the sine bench derived
-at each corner without mismatch.
+at each corner without mismatch in the CI run of commit c544353.
 
 .. list-table::
    :header-rows: 1
@@ -453,7 +453,7 @@ that feed the model.
 
 Element shuffling shapes the mismatch of the upper elements, and with the combined models'
 small unit mismatch it gains about 1 dB: the worst of five samples at tt is 83.91 dB with
-dem_en high and 82.90 dB with dem_en low. The sine bench also adds to every DAC unit a
+dem_en high and 82.90 dB with dem_en low (CI run of commit c544353). The sine bench also adds to every DAC unit a
 draw from the kit's older per-device model, sigma(dC/C) = 0.028/sqrt(W L) or 0.28 % a unit,
 from a seed fixed by each sample, and runs the default mode on it. Its 15 records over the three
 corners read 74.66 to 84.92 dB, all above 72 dB (CI run of commit c544353). The draws are
@@ -469,7 +469,8 @@ pair's centre line, so latchp and latchn, drainp and drainn see the same wiring.
 switches sit below the tail device, and the inverters and the SR latch at one end. Every
 transistor row of the converter, the comparator's offset row and the model's comparator
 parameters come from its extracted netlist: 39 MOSFETs (the input pair's four fingers and
-six dummies among them) and 151 fF of wiring capacitance, most of it between vdd and vss.
+six dummies among them) and 151 fF of wiring capacitance, most of it between vdd and vss
+(its own configuration in the CI run of commit c544353).
 
 The table sets the extracted cell beside its schematic. The offsets and delays come from
 the comparator bench without mismatch (``signoff sim signoff/narzoom_comparator.toml

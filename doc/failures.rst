@@ -502,12 +502,13 @@ Drawn comparator
 
 Decision 1.8 times slower when drawn
    The extracted cell decides a 1 mV overdrive in 37.8 ns at tt and 46.3 ns at slow_cold,
-   against 20.9 and 25.0 ns for the schematic (comparator bench, no mismatch). With every
-   extracted capacitor taken out of a scratch copy of the netlist the delay was 22.8 ns,
+   against 20.9 and 25.0 ns for the schematic (comparator bench without mismatch, signoff
+   sim on commit c544353). With every extracted capacitor taken out of a scratch copy of the
+   netlist, run at tt while the cell was drawn, the delay was 22.8 ns,
    and the wiring of latchp and latchn (9.7 fF each, much of it over the n-well of the
    pfets) accounts for about 9 ns of the rest and drainp and drainn (6.9 fF each) for about
-   4 ns. A 1.2 um track pitch and a shield between the latch tracks each left the delay at
-   about 38 ns, so both were taken out again. Inverters beside the centre line would shorten
+   4 ns. A 1.2 um track pitch and a shield between the latch tracks, each tried in the same
+   way at tt, left the delay at about 38 ns, so both were taken out again. Inverters beside the centre line would shorten
    the latch tracks, but they were not tried, because the inverters and the SR latch are
    kept at one end, away from the input pair. The decision still
    lands far inside half a strobe period, and the whole converter's timing rows hold on the

@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from drawing import (BOUNDARY, LI, LICON, LVTN, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, TAP, WIRE,
+from drawing import (LI, LICON, LVTN, MCON, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, TAP, WIRE,
                      Drawing, mosfet)
 
 PORTS = "vdd vss tp tn x2p x2n sel selb clk dec decb".split()
@@ -390,16 +390,8 @@ def main():
     end = comparator.end_block(core_right + 0.8)
     comparator.tracks_and_rails(core_left, end)
 
-    # Label the ports
-    draw.write_ports()
-
-    # Bound and write the cell
-    x1, y1 = cell.bounding_box()[0]
-    x2, y2 = cell.bounding_box()[1]
-    draw.rect(BOUNDARY, x1, y1, x2, y2)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    library.write_gds(path)
-    print(f"comparator.py: wrote {path}, {x2 - x1:.1f} x {y2 - y1:.1f} um")
+    # Label, bound and write the cell
+    draw.save(library, path)
 
 
 if __name__ == "__main__":

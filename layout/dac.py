@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from drawing import BOUNDARY, CAPM, MET1, MET2, MET3, MET4, NWELL, VIA3, WIRE, Drawing, mosfet, tap
+from drawing import CAPM, MET1, MET2, MET3, MET4, NWELL, VIA3, WIRE, Drawing, mosfet, tap
 
 # Unit array
 UNIT = 10.0
@@ -445,16 +445,8 @@ def main():
         strip.legs(side)
     strip.finish(sides)
 
-    # Label the ports
-    draw.write_ports()
-
-    # Bound and write the cell
-    x1, y1 = cell.bounding_box()[0]
-    x2, y2 = cell.bounding_box()[1]
-    draw.rect(BOUNDARY, x1, y1, x2, y2)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    library.write_gds(path)
-    print(f"dac.py: wrote {path}, {x2 - x1:.1f} x {y2 - y1:.1f} um")
+    # Label, bound and write the cell
+    draw.save(library, path)
 
 
 if __name__ == "__main__":

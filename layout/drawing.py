@@ -1,4 +1,6 @@
 """Drawing helpers for the layout scripts"""
+import os
+
 import gdstk
 
 # Layers
@@ -61,6 +63,15 @@ class Drawing:
         for name in self.ports:
             layer, x, y = self.labels[name]
             self.cell.add(gdstk.Label(name, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+    def save(self, library, path):
+        """label the ports, bound the cell and write the library"""
+        self.write_ports()
+        (x1, y1), (x2, y2) = self.cell.bounding_box()
+        self.rect(BOUNDARY, x1, y1, x2, y2)
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        library.write_gds(path)
+        print(f"{self.script}: wrote {path}, {x2 - x1:.1f} x {y2 - y1:.1f} um")
 
     # Vias
     def via1(self, x, y):
