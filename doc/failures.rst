@@ -435,6 +435,22 @@ CI time with the drawn comparator
    55,312 to 65,344 timepoints and 436 to 561 CPU seconds of transient analysis. A machine
    as slow as the earlier one would now time out in every conversion bench.
 
+Time-outs taken from the fastest run
+   The clean-clone CI run of commit 4071236 on another machine of this kind ended in
+   SIGNOFF FAIL after 61 min 12 s of wall time and 201 min 18 s of CPU time. No conversion
+   bench gave a value: the edge bench had not finished after 13 minutes at any corner, the
+   convert bench after 14, the mismatch samples after 13 and the sar bench after 6. The same
+   commit had passed on the machine that set those time-outs, where the conversions took
+   7.4 to 9.4 minutes. The time-outs had been taken from the fastest whole run on record,
+   so any machine more than half again slower failed every conversion row. A time-out only
+   guards against a hung simulation, so each conversion bench's time-out is again half
+   again its wall time in the slowest whole sign-off run on record: edge 46, convert 45,
+   mismatch 40 and sar 19 minutes. In the same run the planted fault on integrator 2's
+   feedback capacitors took most of the faults stage's 1574 s, because it reran the sndr
+   row's fifteen sine runs one after another. It now reruns the sndr_forced_offset row,
+   one sine run at each of the three corners, which the same slip fails (66.02 dB against
+   72 at tt, sine bench on a patched copy of commit 4071236 at tt).
+
 Bench decks run outside signoff drew other mismatch
    Conversion decks copied out of signoff's run folders and run with plain ngspice, for a
    baseline and for the KLU check, read the first sample's supply current as 6.50 uA where
