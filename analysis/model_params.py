@@ -13,6 +13,9 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # Units on each bottom-plate net of one side: the binary groups 0, 1 and 2, the extra unit
 # (group 6) and the upper elements u0 to u6, with the net and parameter names built from the keys
 DAC_UNITS = {"0": 1, "1": 2, "2": 4, "6": 1, **{f"u{element}": 8 for element in range(7)}}
+# The integrator cores and the nets that the level above joins to their OTA inputs and CMFB controls
+CELLS = {"dac": "dac", "integrator1": "integrator1_core", "integrator2": "integrator2_core"}
+JOINED = {"ap": "gp", "an": "gn", "cmi": "cmo"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
 PROBE = re.compile(r"^\s*@c\.([\w.]+)\.c1\[capacitance\]\s*=\s*(\S+)\s*$", re.IGNORECASE)
 # Auto-zero removes noise well below the conversion rate, so noise is integrated from it.
@@ -27,8 +30,8 @@ CAPACITOR_DECK = """* model parameters, capacitors
 .include {header}
 .include {netlist}
 xdac {dac_ports} dac
-xi1 {integrator1_ports} integrator1
-xi2 {integrator2_ports} integrator2
+xi1 {integrator1_ports} integrator1_core
+xi2 {integrator2_ports} integrator2_core
 .control
 set num_threads=1
 op
@@ -199,15 +202,16 @@ def dac_units(mims, side):
 def capacitors(folder, header, netlist_path):
     """Unit and integrator capacitances with the run's mismatch draw, from the netlist."""
     subckts = read_subckts(pathlib.Path(netlist_path).read_text())
-    for cell in ("dac", "integrator1", "integrator2"):
+    for cell in CELLS.values():
         if cell not in subckts:
             raise ParameterError(f"the netlist has no {cell}")
 
     # Flatten each block onto its own port names
     elements = []
-    for cell, instance in (("dac", "xdac"), ("integrator1", "xi1"), ("integrator2", "xi2")):
-        ports = subckts[cell][0]
-        elements += [(cell,) + item for item in flatten(subckts, cell, instance, ports)]
+    for block, instance in (("dac", "xdac"), ("integrator1", "xi1"), ("integrator2", "xi2")):
+        ports = subckts[CELLS[block]][0]
+        nets = [JOINED.get(port, port) if block != "dac" else port for port in ports]
+        elements += [(block,) + item for item in flatten(subckts, CELLS[block], instance, nets)]
     mims = [item for item in elements if item[1] == "mim"]
 
     # Read each capacitor's value after the mismatch draw
@@ -215,8 +219,8 @@ def capacitors(folder, header, netlist_path):
     deck = CAPACITOR_DECK.format(
         header=header, netlist=netlist_path, probes=probes,
         dac_ports=" ".join("0" for _ in subckts["dac"][0]),
-        integrator1_ports=" ".join("0" for _ in subckts["integrator1"][0]),
-        integrator2_ports=" ".join("0" for _ in subckts["integrator2"][0]))
+        integrator1_ports=" ".join("0" for _ in subckts[CELLS["integrator1"]][0]),
+        integrator2_ports=" ".join("0" for _ in subckts[CELLS["integrator2"]][0]))
     log = run_deck(folder, "capacitors", deck)
     values = {}
     for line in log.splitlines():
@@ -252,12 +256,12 @@ def capacitors(folder, header, netlist_path):
 
     for side in ("p", "n"):
         parameters[f"cint1_{side}"] = between("integrator1", f"s{side}", f"x1{side}")
-        parameters[f"cint2_{side}"] = between("integrator2", f"xi2.g{side}", f"x2{side}")
-        parameters[f"c2s_{side}"] = between("integrator2", f"xi2.xcore.t{side}", f"xi2.xcore.bs{side}")
-        parameters[f"cfb_{side}"] = between("integrator2", f"xi2.xcore.t{side}", f"xi2.xcore.bf{side}")
-        parameters[f"par2_{side}"] = (around("integrator2", f"xi2.g{side}", {f"x2{side}"})
-                                      + around("integrator2", f"xi2.xcore.t{side}",
-                                               {f"xi2.xcore.bs{side}", f"xi2.xcore.bf{side}"}))
+        parameters[f"cint2_{side}"] = between("integrator2", f"g{side}", f"x2{side}")
+        parameters[f"c2s_{side}"] = between("integrator2", f"xi2.t{side}", f"xi2.bs{side}")
+        parameters[f"cfb_{side}"] = between("integrator2", f"xi2.t{side}", f"xi2.bf{side}")
+        parameters[f"par2_{side}"] = (around("integrator2", f"g{side}", {f"x2{side}"})
+                                      + around("integrator2", f"xi2.t{side}",
+                                               {f"xi2.bs{side}", f"xi2.bf{side}"}))
     for name, value in parameters.items():
         if not value >= 0 or (not name.startswith(("dac_par", "par2")) and not value > 0):
             raise ParameterError(f"{name} is {value}")

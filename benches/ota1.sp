@@ -81,9 +81,10 @@ Rchb chbs chb {rclock}
 xdac vdd 0 vinp vinn vrefp vrefn vcm dactopp dactopn sp sn ph1 ph1b
 + s2 s2b 0 vdd 0 vdd s2 s2b 0 vdd s2 s2b s2 s2b 0 vdd s2 s2b 0 vdd s2 s2b 0 vdd s2 s2b 0 vdd 0 vdd s2 s2b 0 vdd s2 s2b 0 vdd s2 s2b 0 vdd s2 s2b
 + 0 vdd top topb s2 s2b dac
-xrun vdd 0 ib sp sn x1p x1n vcm az azb ph1 ph1b ph2 ph2b ch chb integrator1
+xrun vdd 0 ib sp sn x1p x1n vcm az azb ph1 ph1b ph2 ph2b rungp rungn rungp rungn runcm runcm ch chb
++ integrator1_core
 xload vddload 0 ibload x1p x1n x2p x2n vrefp vrefn vcm az azb s1 s1b s2 s2b fp fpb fn fnb
-+ ph1 ph1b ph2 ph2b integrator2
++ ph1 ph1b ph2 ph2b loadgp loadgn loadgp loadgn loadcm loadcm integrator2_core
 ccomparatorp x2p 0 30f
 ccomparatorn x2n 0 30f
 
@@ -91,15 +92,15 @@ ccomparatorn x2n 0 30f
 * The operating point would zero the storage capacitors by itself, even with the
 * auto-zero switches open, so each side starts 5 mV off and the auto-zero phase
 * must remove it.
-.ic v(xrun.gp)=0.905 v(xrun.gn)=0.895
+.ic v(rungp)=0.905 v(rungn)=0.895
 
 * Operating point of the SC CMFB
 * The CMFB control nets have no DC path. For the operating point only, a
 * current source that is gone after 1 ns pushes each one until the output
 * common mode is vcm, so the transient starts from the settled state.
 Vstart start 0 pwl(0 1 1n 0)
-Bcmrun 0 xrun.cm i=1u*v(start)*((v(x1p)+v(x1n))/2-v(vcm))
-Bcmload 0 xload.cm i=1u*v(start)*((v(x2p)+v(x2n))/2-v(vcm))
+Bcmrun 0 runcm i=1u*v(start)*((v(x1p)+v(x1n))/2-v(vcm))
+Bcmload 0 loadcm i=1u*v(start)*((v(x2p)+v(x2n))/2-v(vcm))
 
 * Open-loop copy in the integrating phase (ph2 of a fine cycle)
 * The DAC holds 32 units of each side on each reference, a level of zero. The
@@ -112,7 +113,8 @@ xopendac vddopen 0 vinp vinn vrefp vrefn vcm opentopp opentopn opensp opensn 0 v
 xopen vddopen 0 ibopen opensp opensn openx1p openx1n vcm 0 vddopen 0 vddopen vddopen 0
 + opengp opengn openap openan opencmo opencmi 0 vddopen integrator1_core
 xopenload vddopen 0 ibopenload openx1p openx1n openx2p openx2n vrefp vrefn vcm vddopen 0
-+ 0 vddopen 0 vddopen 0 vddopen 0 vddopen vddopen 0 0 vddopen integrator2
++ 0 vddopen 0 vddopen 0 vddopen 0 vddopen vddopen 0 0 vddopen
++ openloadgp openloadgn openloadgp openloadgn openloadcm openloadcm integrator2_core
 copencomparatorp openx2p 0 30f
 copencomparatorn openx2n 0 30f
 
@@ -135,8 +137,8 @@ Rdcsp opensp vcm 1G
 Rdcsn opensn vcm 1G
 Bcmopen cmopenfix 0 v=v(opencmo)+(v(openx1p)+v(openx1n))/2-v(vcm)
 Rcmopen cmopenfix opencmo 1G
-Bcmopenload cmopenloadfix 0 v=v(xopenload.cm)+(v(openx2p)+v(openx2n))/2-v(vcm)
-Rcmopenload cmopenloadfix xopenload.cm 1G
+Bcmopenload cmopenloadfix 0 v=v(openloadcm)+(v(openx2p)+v(openx2n))/2-v(vcm)
+Rcmopenload cmopenloadfix openloadcm 1G
 
 .control
 set num_threads=1

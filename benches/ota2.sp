@@ -79,9 +79,10 @@ Rstrobe strobes strobe {rclock}
 xdac vdddrive 0 vinp vinn vrefp vrefn vcm dactopp dactopn sp sn ph1 ph1b
 + s2 s2b 0 vdddrive 0 vdddrive s2 s2b 0 vdddrive s2 s2b s2 s2b 0 vdddrive s2 s2b 0 vdddrive s2 s2b 0 vdddrive s2 s2b 0 vdddrive 0 vdddrive s2 s2b 0 vdddrive s2 s2b 0 vdddrive s2 s2b 0 vdddrive s2 s2b
 + 0 vdddrive top topb s2 s2b dac
-xdrive vdddrive 0 ibdrive sp sn x1p x1n vcm az azb ph1 ph1b ph2 ph2b 0 vdddrive integrator1
+xdrive vdddrive 0 ibdrive sp sn x1p x1n vcm az azb ph1 ph1b ph2 ph2b
++ drivegp drivegn drivegp drivegn drivecm drivecm 0 vdddrive integrator1_core
 xrun vdd 0 ib x1p x1n x2p x2n vrefp vrefn vcm az azb s1 s1b s2 s2b fp fpb fn fnb
-+ ph1 ph1b ph2 ph2b integrator2
++ ph1 ph1b ph2 ph2b rungp rungn rungp rungn runcm runcm integrator2_core
 xcomparator vdddrive 0 vcm vcm x2p x2n vdddrive 0 strobe decision decisionb comparator
 
 * Operating point of the SC CMFB
@@ -89,8 +90,8 @@ xcomparator vdddrive 0 vcm vcm x2p x2n vdddrive 0 strobe decision decisionb comp
 * current source that is gone after 1 ns pushes each one until the output
 * common mode is vcm, so the transient starts from the settled state.
 Vstart start 0 pwl(0 1 1n 0)
-Bcmrun 0 xrun.cm i=1u*v(start)*((v(x2p)+v(x2n))/2-v(vcm))
-Bcmdrive 0 xdrive.cm i=1u*v(start)*((v(x1p)+v(x1n))/2-v(vcm))
+Bcmrun 0 runcm i=1u*v(start)*((v(x2p)+v(x2n))/2-v(vcm))
+Bcmdrive 0 drivecm i=1u*v(start)*((v(x1p)+v(x1n))/2-v(vcm))
 
 * Open-loop copy in the integrating phase (s2 of a fine cycle, decision 1)
 * The comparator selects x2 and waits in precharge.

@@ -2,7 +2,7 @@
 
 * The core brings the OTA input gates (ap, an) and the CMFB control (cmi) out
 * apart from the nets that drive them (gp, gn, cmo), so that a testbench can
-* break the differential and common-mode loops. The wrapper below joins them.
+* break the differential and common-mode loops. The level above joins them.
 .subckt integrator1_core vdd vss ib sp sn x1p x1n vcm az azb ph1 ph1b ph2 ph2b
 + gp gn ap an cmo cmi ch chb
 
@@ -131,7 +131,3 @@ cwon outn vss 10f
 cwxp x1p vss 150f
 cwxn x1n vss 150f
 .ends integrator1_core
-
-.subckt integrator1 vdd vss ib sp sn x1p x1n vcm az azb ph1 ph1b ph2 ph2b ch chb
-xcore vdd vss ib sp sn x1p x1n vcm az azb ph1 ph1b ph2 ph2b gp gn gp gn cm cm ch chb integrator1_core
-.ends integrator1

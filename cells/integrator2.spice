@@ -2,7 +2,7 @@
 
 * The core brings the OTA input gates (ap, an) and the CMFB control (cmi) out
 * apart from the nets that drive them (gp, gn, cmo), so that a testbench can
-* break the differential and common-mode loops. The wrapper below joins them.
+* break the differential and common-mode loops. The level above joins them.
 .subckt integrator2_core vdd vss ib x1p x1n x2p x2n vrefp vrefn vcm az azb s1 s1b s2 s2b
 + fp fpb fn fnb ph1 ph1b ph2 ph2b gp gn ap an cmo cmi
 
@@ -128,9 +128,3 @@ cwbn bsn vss 10f
 cwxp x2p vss 40f
 cwxn x2n vss 40f
 .ends integrator2_core
-
-.subckt integrator2 vdd vss ib x1p x1n x2p x2n vrefp vrefn vcm az azb s1 s1b s2 s2b fp fpb fn fnb
-+ ph1 ph1b ph2 ph2b
-xcore vdd vss ib x1p x1n x2p x2n vrefp vrefn vcm az azb s1 s1b s2 s2b fp fpb fn fnb ph1 ph1b ph2 ph2b
-+ gp gn gp gn cm cm integrator2_core
-.ends integrator2

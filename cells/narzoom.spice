@@ -26,9 +26,11 @@ XDAC vdd vss vinp vinn vrefp vrefn vcm tp tn sp sn vs vsb
 + dac
 
 * loop filter
-XINT1 vdd vss ib1 sp sn x1p x1n vcm aze azeb ph1 ph1b ph2 ph2b ch chb integrator1
+* Each core's OTA inputs and CMFB control are joined here to the nets that drive them.
+XINT1 vdd vss ib1 sp sn x1p x1n vcm aze azeb ph1 ph1b ph2 ph2b g1p g1n g1p g1n cm1 cm1 ch chb
++ integrator1_core
 XINT2 vdd vss ib2 x1p x1n x2p x2n vrefp vrefn vcm aze azeb s1 s1b s2 s2b fp fpb fn fnb
-+ ph1 ph1b ph2 ph2b integrator2
++ ph1 ph1b ph2 ph2b g2p g2n g2p g2n cm2 cm2 integrator2_core
 
 * shared comparator
 XCMP vdd vss tp tn x2p x2n sel selb stb dec decb comparator
