@@ -39,6 +39,16 @@ INNER_SD = 1.2
 GATE = 0.15
 SLOT_WIDTH = 5.0
 
+# Summing-node route
+# Integrator 1 meets sp and sn at the middle of the top edge. The run along the top keeps 4 um
+# from the top bus, where its coupling to tp levels off, and 1.5 um from the block above.
+SUMMING_WIDTH = 0.4
+SUMMING_OUTSIDE = 7.2
+SUMMING_CLEARANCE = 4.0
+SUMMING_INSET = 1.5
+SUMMING_MIDDLE = 2.0
+CROSSING_WIDTH = 0.6
+
 # Bottom-plate nets of a side, u0 to u6 the upper elements and 6 the extra unit
 NETS = ["u0", "u1", "u2", "u3", "u4", "u5", "u6", "0", "1", "2", "6"]
 UNITS = {"u0": 8, "u1": 8, "u2": 8, "u3": 8, "u4": 8, "u5": 8, "u6": 8, "0": 1, "1": 2, "2": 4, "6": 1}
@@ -125,6 +135,7 @@ class Side:
         self.tracks = {}
         self.bus_ends = {net: [] for net in NETS}
         self.stub_ends = []
+        self.summing_end = None
         self.ring_low = row_bottom(-1) - 1.0
 
     def x(self, value):
@@ -276,6 +287,8 @@ class Strip:
         for index, name in enumerate(LOWER_RAILS):
             self.rails[name] = self.n_bottom - 1.6 - index * RAIL_PITCH
         self.pin_y = self.rails[LOWER_RAILS[-1]] - 1.2
+        self.jog_y = self.rails[UPPER_RAILS[0]] + RAIL_PITCH / 2
+        self.summing_y = self.rails[UPPER_RAILS[-1]] + RAIL_PITCH
         self.left = self.right = 0.0
 
     def bus_y(self, net):
@@ -292,22 +305,26 @@ class Strip:
             return self.bus_y(net[3:]), 1, "via2"
         if net in ("tp", "tn"):
             return STUB_Y, 1, "via2"
+        if net in ("sp", "sn"):
+            return self.jog_y, 1, "jog"
         return self.pin_y, -1, "pin"
 
     def route(self, x, y, net, side):
-        """met2 from a via1 at (x, y) to the net's rail, bus, stub or pin"""
+        """met2 from a via1 at (x, y) to the net's rail, bus, stub, summing route or pin"""
         self.draw.via1(x, y)
         height, _, end = self.target(net)
         self.draw.wire(MET2, x, y, height)
         if end == "via2":
             self.draw.via2(x, height)
-        else:
+        elif end == "pin":
             self.draw.box(MET2, x, height, WIRE, 0.6)
             self.draw.port(MET2, net, x, height)
         if net.startswith("bus"):
             side.bus_ends[net[3:]].append(x)
         if net in ("tp", "tn"):
             side.stub_ends.append(x)
+        if net in ("sp", "sn"):
+            side.summing_end = x
 
     def slot(self, x0, side, widths, p_nets, n_nets, p_gates, n_gates):
         """a pfet stack over an nfet stack, terminals that share a net joined in met1"""
@@ -387,14 +404,38 @@ class Strip:
         x_t = spine - SLOT_WIDTH / 2
         x_x = x_t - side.sign * (SLOT_WIDTH + 0.5)
         self.slot(x_t, side, MINIMUM_WIDTHS, ["vcm", top], ["vcm", top], ["tb"], ["t"])
-        self.slot(x_x, side, UPPER_WIDTHS, [top, summing], [top, summing], ["xb"], ["x"])
+
+        # Give the summing node the x switch's outer terminal
+        # On that side sp leaves the strip without crossing tp's riser or the stub.
+        terminals = [summing, top] if side.sign > 0 else [top, summing]
+        self.slot(x_x, side, UPPER_WIDTHS, terminals, terminals, ["xb"], ["x"])
 
         # Join the top-plate switches to the spine
+        # The spine goes on up to the top edge for tp's strap and crosses the summing run there,
+        # narrowed to keep that crossing small. A run inside the spine would cross the top bus.
+        run = side.top_bus + 0.6 + SUMMING_CLEARANCE + SUMMING_WIDTH / 2
+        edge = run + SUMMING_INSET
         ends = side.stub_ends + [spine]
         self.draw.strap(MET3, STUB_Y, min(ends) - 0.3, max(ends) + 0.3, 0.6)
         self.draw.via3(spine, STUB_Y)
         self.draw.rect(MET4, spine - 0.75, STUB_Y - 0.3, spine + 0.75, side.top_bus + 0.6)
+        self.draw.wire(MET4, spine, side.top_bus, edge, CROSSING_WIDTH)
         self.draw.port(MET4, top, spine, side.top_bus - 5.0)
+
+        # Bring the summing node out past the tap, then up outside the spine to the middle
+        # The met2 jog runs in the first rail gap above the tap, to leave tp's riser early, and
+        # the met3 rises outside the stub, clear of every track, bus and rail.
+        outer = side.x(side.spine - SUMMING_OUTSIDE)
+        middle = side.x(-SUMMING_MIDDLE)
+        half = SUMMING_WIDTH / 2
+        self.draw.square(MET2, side.summing_end, self.jog_y, WIRE)
+        self.draw.strap(MET2, self.jog_y, side.summing_end, outer, WIRE)
+        self.draw.wire(MET2, outer, self.jog_y - WIRE / 2, self.summing_y)
+        self.draw.via2(outer, self.summing_y)
+        self.draw.wire(MET3, outer, self.summing_y - half, run + half, SUMMING_WIDTH)
+        self.draw.strap(MET3, run, outer, middle, SUMMING_WIDTH)
+        self.draw.wire(MET3, middle, run - half, edge, SUMMING_WIDTH)
+        self.draw.port(MET3, summing, middle, edge - 0.5)
 
         # Join the tracks of each net to its leg
         for (x, net), y in side.tracks.items():
