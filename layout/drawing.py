@@ -167,3 +167,19 @@ def tap(draw, kind, x, y1, y2):
     draw.rect(TAP, x - 0.25, y1, x + 0.25, y2)
     draw.rect(NSDM if kind == "n" else PSDM, x - 0.375, y1 - 0.125, x + 0.375, y2 + 0.125)
     return contact_column(draw, x, y1 + 0.1, y2 - 0.1)
+
+
+def tap_strip(draw, kind, x1, x2, y):
+    """well or substrate tap along a rail, contacted along its length"""
+    draw.rect(TAP, x1, y - 0.25, x2, y + 0.25)
+    draw.rect(NSDM if kind == "n" else PSDM, x1 - 0.125, y - 0.375, x2 + 0.125, y + 0.375)
+    count = int((x2 - x1 - 0.45) / 0.34) + 1
+    first = snap((x1 + x2) / 2 - (count - 1) * 0.17)
+    for k in range(count):
+        draw.square(LICON, first + k * 0.34, y, 0.17)
+    li_left, li_right = first - 0.165, first + (count - 1) * 0.34 + 0.165
+    draw.rect(LI, li_left, y - 0.165, li_right, y + 0.165)
+    count = int((li_right - li_left - 0.17) / 0.36) + 1
+    first = snap((li_left + li_right) / 2 - (count - 1) * 0.18)
+    for k in range(count):
+        draw.square(MCON, first + k * 0.36, y, 0.17)
