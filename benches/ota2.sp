@@ -1,4 +1,8 @@
 Second integrator OTA: gain, CMFB and loop phase margins, supply current
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/dac.spice
+.include $ROOT/cells/integrator1.spice
+.include $ROOT/cells/comparator.spice
 
 .param period=78.125u half={period/2} gap=10n edge=2n early=5n
 .param vin=0.0875

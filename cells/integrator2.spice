@@ -117,14 +117,4 @@ xa1n gp az x2p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xa1p gp azb x2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa2n gn az x2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa2p gn azb x2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Estimated wire and bottom-plate loads
-cwgp gp vss 10f
-cwgn gn vss 10f
-cwtp tp vss 10f
-cwtn tn vss 10f
-cwbp bsp vss 10f
-cwbn bsn vss 10f
-cwxp x2p vss 40f
-cwxn x2n vss 40f
 .ends integrator2_core
