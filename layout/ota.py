@@ -203,7 +203,8 @@ def draw_ota(draw, sizes, outputs, origin=(0.0, 0.0)):
                     stub(draw, x, y, tracks[net], spans, (id(tracks), net))
 
     # Risers in met4 join a net's tracks in different bands
-    # They run outside the rows, the P side's nets on the left and the N side's on the right.
+    # They run outside the rows, the P side's nets on the left and the N side's on the right,
+    # except the outputs, which rise just beside the cascodes to keep them short.
     left = snap(min(part.x for part in n_row + p_row))
     right = snap(max(part.x + part.size for part in n_row + p_row))
     sides = {out_p: -1, "foldp": -1, "sinkp": -1, "vbn": -1, "vbpc": -1,
@@ -216,8 +217,11 @@ def draw_ota(draw, sizes, outputs, origin=(0.0, 0.0)):
         ys = [tracks[net] for tracks in bands if net in tracks]
         if len(ys) < 2 and net not in outputs + ("vbn",):
             continue
-        x = (left - 1.0 - counts[side] * RISER_PITCH) if side < 0 else (right + 1.0 + counts[side] * RISER_PITCH)
-        counts[side] += 1
+        if net in outputs:
+            x = centre + side * snap(GAP / 2 + max(p_cascodes[0].size, n_cascodes[0].size) + 1.0)
+        else:
+            x = (left - 1.0 - counts[side] * RISER_PITCH) if side < 0 else (right + 1.0 + counts[side] * RISER_PITCH)
+            counts[side] += 1
         for tracks in bands:
             if net in tracks:
                 draw.square(VIA3, x, tracks[net], 0.2)
