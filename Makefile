@@ -39,8 +39,8 @@ build/model/narzoom_run: model/narzoom_run.sv model/narzoom_model.sv rtl/narzoom
 		--Mdir build/model/obj model/narzoom_run.sv model/narzoom_model.sv rtl/narzoom_ctrl.sv > /dev/null
 	cp build/model/obj/Vnarzoom_run $@
 
-# drawn DAC and comparator
-gds: build/gds/dac.gds build/gds/comparator.gds
+# drawn DAC, comparator and first integrator
+gds: build/gds/dac.gds build/gds/comparator.gds build/gds/integrator1.gds
 
 build/gds/dac.gds: layout/dac.py layout/drawing.py
 	$(PYTHON) layout/dac.py $@
@@ -48,10 +48,14 @@ build/gds/dac.gds: layout/dac.py layout/drawing.py
 build/gds/comparator.gds: layout/comparator.py layout/drawing.py
 	$(PYTHON) layout/comparator.py $@
 
+build/gds/integrator1.gds: layout/integrator1.py layout/ota.py layout/drawing.py
+	$(PYTHON) layout/integrator1.py $@
+
 # layout pictures for the docs, committed with their generator
-picture: build/gds/dac.gds build/gds/comparator.gds
+picture: build/gds/dac.gds build/gds/comparator.gds build/gds/integrator1.gds
 	$(or $(PYTHON_EXE),python3) layout/picture.py build/gds/dac.gds doc/dac_layout.png
 	$(or $(PYTHON_EXE),python3) layout/picture.py build/gds/comparator.gds doc/comparator_layout.png
+	$(or $(PYTHON_EXE),python3) layout/picture.py build/gds/integrator1.gds doc/integrator1_layout.png
 
 # controller through the stock OpenROAD flow
 flow: build/flow/results/sky130hd/narzoom_ctrl/base/6_final.gds

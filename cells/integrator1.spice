@@ -119,15 +119,4 @@ xk3p outp chb x1n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 xk4n outn ch x1p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xk4p outn chb x1p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Estimated wire and bottom-plate loads
-cwsp sp vss 40f
-cwsn sn vss 40f
-cwzp storep vss 5f
-cwzn storen vss 5f
-cwgp gp vss 5f
-cwgn gn vss 5f
-cwop outp vss 10f
-cwon outn vss 10f
-cwxp x1p vss 150f
-cwxn x1n vss 150f
 .ends integrator1_core

@@ -7,7 +7,7 @@ import zlib
 import klayout.lay as lay
 
 # Picture size in pixels and margin in um, by drawn block
-SIZES = {"dac": (1200, 670, 4.0), "comparator": (800, 690, 1.0)}
+SIZES = {"dac": (1200, 670, 4.0), "comparator": (800, 690, 1.0), "integrator1": (1200, 610, 4.0)}
 
 
 def add_text(path, key, text):
