@@ -72,9 +72,14 @@ Rfpb fpbs fpb {rclock}
 Rfn fns fn {rclock}
 Rfnb fnbs fnb {rclock}
 
-* Chopper crossed from phase 1 of cycle 4 and straight from phase 1 of cycle 6, once ph1 is fully up
-Vch chs 0 pwl(0 0 {4*period+gap+edge} 0 {4*period+gap+2*edge} {vdd} {6*period+gap+edge} {vdd} {6*period+gap+2*edge} 0)
-Vchb chbs 0 pwl(0 {vdd} {4*period+gap+edge} {vdd} {4*period+gap+2*edge} 0 {6*period+gap+edge} 0 {6*period+gap+2*edge} {vdd})
+* Chopper crossed in phase 1 of cycle 4 and straight again in phase 1 of cycle 6
+* The drivers hold the chopper for at least 2.6 us after x opens (the chop_after_phase2 row),
+* so the bench changes it 2.5 us after ph1 is up.
+.param chopdelay=2.5u
+Vch chs 0 pwl(0 0 {4*period+gap+edge+chopdelay} 0 {4*period+gap+2*edge+chopdelay} {vdd}
++ {6*period+gap+edge+chopdelay} {vdd} {6*period+gap+2*edge+chopdelay} 0)
+Vchb chbs 0 pwl(0 {vdd} {4*period+gap+edge+chopdelay} {vdd} {4*period+gap+2*edge+chopdelay} 0
++ {6*period+gap+edge+chopdelay} 0 {6*period+gap+2*edge+chopdelay} {vdd})
 Rch chs ch {rclock}
 Rchb chbs chb {rclock}
 

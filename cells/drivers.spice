@@ -123,13 +123,17 @@ XA2 aze azeb vdd vss dr_inv
 XC0 sarb selb vdd vss dr_inv
 XC1 selb sel vdd vss dr_inv
 
-* chopper state, latched while ph1 is high
-* chop changes on the rising clock edge, as ph2 ends. The latch holds it until ph1
-* rises, so the chopper never changes while x still joins the DAC to the summing nodes.
-XK0 chop hold ph1 ph1b vdd vss dr_tg
+* chopper state, latched late in ph1
+* chop changes on the rising clock edge, as ph2 ends. The latch holds it until ph1 has
+* been high for a few microseconds, so the chopper never changes while x still joins the
+* DAC to the summing nodes, nor while x1 settles from the kick that the start of ph1 gives
+* it. A change inside that kick leaves charge in transit on the wrong side of the input
+* chopper, a 210 uV step of x1 at fast_hot in both directions.
+XKL ph1b late lateb vdd vss dr_late
+XK0 chop hold late lateb vdd vss dr_tg
 XK1 hold holdb vdd vss dr_inv
 XK2 holdb holdf vdd vss dr_inv
-XK3 holdf hold ph1b ph1 vdd vss dr_tg
+XK3 holdf hold lateb late vdd vss dr_tg
 XK4 holdb ch vdd vss dr_inv4
 XK5 holdf chb vdd vss dr_inv4
 
@@ -140,6 +144,22 @@ CWK1 hold vss 2f
 CWK2 holdb vss 2f
 CWK3 holdf vss 2f
 .ends drivers
+
+* late enable, rising a few microseconds after ab falls and falling as ab rises
+* Four w=0.42 l=15 pfets in series charge five MIM units, because a single pfet of l=60 fails
+* the kit's model check: 3.2 us at ff, 1.9 V and 100 C, 4.0 us at tt and 5.4 us at ss, 1.7 V
+* and 0 C. The first inverter has long devices to hold its current low on the slow ramp.
+.subckt dr_late ab y yb vdd vss
+XP1 s1 ab vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2 s2 ab s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP3 s3 ab s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP4 slow ab s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN slow ab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XC slow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5
+XPI yb slow vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNI yb slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2 yb y vdd vss dr_inv
+.ends dr_late
 
 * AND gate with one output, for an internal enable
 .subckt dr_and2x a b y vdd vss
