@@ -24,6 +24,7 @@ GAP = 2.0
 PITCH = UNIT + GAP
 PLATE = 0.2
 STRAP = 4.0
+NECK = 6.0
 VIA3_GRID = 5
 BUS_PITCH = 1.0
 BUS_WIDTH = 0.5
@@ -152,7 +153,7 @@ def check_verticals(fields):
 class Array:
     """units in columns of one top and one bottom net, inside a ring of dummy units tied to vss
 
-    The bottom plates of a column share one met3 strip, which reaches its net's met2 bus in a
+    The bottom plates of a column are joined by a met3 neck, which reaches its net's met2 bus in a
     channel under the top dummy row. Each bus leaves by one riser through a gap of the top row.
     The top plates of a column share one met4 strap, which runs up over the top row to its track.
     """
@@ -210,25 +211,30 @@ class Array:
                 self.draw.square(VIA3, x - offset + i * 0.5, y - offset + j * 0.5, 0.2)
 
     def draw_active(self, lower, straps):
-        """units, strips, buses, risers and straps"""
+        """units, plates, buses, risers and straps"""
         for column, (top, bottom) in enumerate(self.columns):
             x = self.column_x(column)
-            low = None
+            plates = []
             for row in range(self.rows):
                 y = self.row_bottom(row) + UNIT / 2
                 self.unit(x, y)
                 self.top_vias(x, y)
-                low = y - UNIT / 2
+                plates.append((y - UNIT / 2, y + UNIT / 2))
             if column in self.fraction:
                 y = self.fraction_row + UNIT / 2
                 size = self.fraction[column]
                 self.unit(x, y, size)
                 self.top_vias(x, y)
-                low = y - size / 2
+                plates.append((y - size / 2, y + size / 2))
+            low = plates[-1][0]
 
             # Join the column's bottom plates and drop them to the bus
+            # The plates meet through a neck under the strap rather than in one strip, because a
+            # met3 edge as long as the column makes Magic's capm.11 check crash at random.
             bus = self.bus_y[bottom]
-            self.draw.rect(MET3, x - UNIT / 2 - PLATE, low - PLATE, x + UNIT / 2 + PLATE, bus + 0.2)
+            for plate_low, plate_high in plates:
+                self.draw.rect(MET3, x - UNIT / 2 - PLATE, plate_low - PLATE, x + UNIT / 2 + PLATE, plate_high + PLATE)
+            self.draw.rect(MET3, x - NECK / 2, low, x + NECK / 2, bus + 0.2)
             self.draw.via2(x, bus)
 
             # Join the top plates and run the strap up to the track
