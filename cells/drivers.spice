@@ -145,15 +145,20 @@ CWK2 holdb vss 2f
 CWK3 holdf vss 2f
 .ends drivers
 
-* late enable, rising a few microseconds after ab falls and falling as ab rises
-* Four w=0.42 l=15 pfets in series charge five MIM units, because a single pfet of l=60 fails
-* the kit's model check: 3.2 us at ff, 1.9 V and 100 C, 4.0 us at tt and 5.4 us at ss, 1.7 V
-* and 0 C. The first inverter has long devices to hold its current low on the slow ramp.
+* late enable, rising several microseconds after ab falls and falling as ab rises
+* Eight w=0.42 l=15 pfets in series charge five MIM units, because a single long pfet fails
+* the kit's model check. The enable rose 6.3 us after ab fell at fast_hot, 8.7 us at tt and
+* 11.5 us at ss, 1.7 V and 0 C in a standalone transient, which leaves most of ph1 for x1 to
+* settle. The first inverter has long devices to hold its current low on the slow ramp.
 .subckt dr_late ab y yb vdd vss
 XP1 s1 ab vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP2 s2 ab s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP3 s3 ab s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP4 slow ab s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP4 s4 ab s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP5 s5 ab s4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP6 s6 ab s5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP7 s7 ab s6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP8 slow ab s7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN slow ab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC slow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5
 XPI yb slow vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
