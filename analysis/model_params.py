@@ -177,11 +177,12 @@ def read_figures(log, names):
     return values
 
 
-def bench_deck(name, header, netlist):
-    """A project deck with the run's models and cells in front of it."""
+def bench_deck(name, header, netlist, flags=()):
+    """A project deck with the run's models and cells in front of it, and control variables set."""
     text = (ROOT / "benches" / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
     title, _, body = text.partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    control = "".join(f".control\nset {flag}\n.endc\n" for flag in flags)
+    return f"{title}\n.include {header}\n.include {netlist}\n{control}{body}"
 
 
 def dac_units(mims, side):
@@ -314,7 +315,8 @@ def derive(folder):
     parameters.update(caps)
 
     # Gain and swing of both OTAs, the comparator's offsets
-    ota1 = read_figures(run_deck(folder, "ota1", bench_deck("ota1", header, netlist)),
+    # The chopper step is a figure of the drawn integrator's own row, not of the model
+    ota1 = read_figures(run_deck(folder, "ota1", bench_deck("ota1", header, netlist, ["skip_chop_step"])),
                         ["gain_db", "swing_v", "residual_uv"])
     ota2 = read_figures(run_deck(folder, "ota2", bench_deck("ota2", header, netlist)), ["gain_db", "swing_v"])
     comparator = read_figures(run_deck(folder, "comparator", bench_deck("comparator", header, netlist)),

@@ -350,41 +350,46 @@ alter @vbreakn[dc] = 0
 * At the default reltol of 1e-3 the step read 26.8 uV on the schematic at tt, 9.3 uV at 1e-4
 * and 6.2 uV at 1e-6, within 0.1 uV of 1e-5 with chgtol 1e-18. It runs last, so that every
 * other figure keeps the default tolerance.
-option reltol=1e-6
-let stepstop = 8*period
-tran 10n $&stepstop 0 200n
-let x1diff = v(x1p)-v(x1n)
+* The model's block simulation sets skip_chop_step, because it reads no figure of this run.
+if $?skip_chop_step
+  echo "chopper step not run"
+else
+  option reltol=1e-6
+  let stepstop = 8*period
+  tran 10n $&stepstop 0 200n
+  let x1diff = v(x1p)-v(x1n)
 
 * Read x1 late in phase 2 before each of cycles 3 to 7 and late in the next phase 1
-foreach cycle 3 4 5 6 7
-  let early = ($cycle - 0.02)*period
-  let late = ($cycle + 0.48)*period
-  let before$cycle = -1e9
-  meas tran before$cycle find x1diff at=$&early
-  let after$cycle = -1e9
-  meas tran after$cycle find x1diff at=$&late
-  if before$cycle < -1e8 | after$cycle < -1e8
-    echo "bench error: x1 around cycle $cycle not measured"
-    set failed = 1
+  foreach cycle 3 4 5 6 7
+    let early = ($cycle - 0.02)*period
+    let late = ($cycle + 0.48)*period
+    let before$cycle = -1e9
+    meas tran before$cycle find x1diff at=$&early
+    let after$cycle = -1e9
+    meas tran after$cycle find x1diff at=$&late
+    if before$cycle < -1e8 | after$cycle < -1e8
+      echo "bench error: x1 around cycle $cycle not measured"
+      set failed = 1
+    end
   end
-end
 
 * Take x1's step across each change of the chopper
 * A cycle's move from phase 2 into phase 1 also holds the DAC's switch injection, so the
 * mean move of the two cycles either side, which keep their state, is taken off.
-let crossstep = after4-before4-(after3-before3+after5-before5)/2
-let backstep = after6-before6-(after5-before5+after7-before7)/2
-let value = crossstep*1e6
-set chop_step_cross_uv = "$&value"
-let value = backstep*1e6
-set chop_step_back_uv = "$&value"
+  let crossstep = after4-before4-(after3-before3+after5-before5)/2
+  let backstep = after6-before6-(after5-before5+after7-before7)/2
+  let value = crossstep*1e6
+  set chop_step_cross_uv = "$&value"
+  let value = backstep*1e6
+  set chop_step_back_uv = "$&value"
 
 * A direction's own part alternates in sign and cancels over a conversion, so the mean is judged
-let stepmean = (crossstep+backstep)/2
-let value = stepmean*1e6
-set chop_step_uv = "$&value"
-let value = abs(stepmean)*1e6
-set chop_step_abs_uv = "$&value"
+  let stepmean = (crossstep+backstep)/2
+  let value = stepmean*1e6
+  set chop_step_uv = "$&value"
+  let value = abs(stepmean)*1e6
+  set chop_step_abs_uv = "$&value"
+end
 
 * Print the figures, or fail
 if $failed = 1
@@ -406,10 +411,12 @@ echo "residual_minus_uv = $residual_minus_uv"
 echo "chopped_residual_uv = $chopped_residual_uv"
 echo "chopped_residual_abs_uv = $chopped_residual_abs_uv"
 echo "x1_start_mv = $x1_start_mv"
-echo "chop_step_abs_uv = $chop_step_abs_uv"
-echo "chop_step_uv = $chop_step_uv"
-echo "chop_step_cross_uv = $chop_step_cross_uv"
-echo "chop_step_back_uv = $chop_step_back_uv"
+if $?skip_chop_step = 0
+  echo "chop_step_abs_uv = $chop_step_abs_uv"
+  echo "chop_step_uv = $chop_step_uv"
+  echo "chop_step_cross_uv = $chop_step_cross_uv"
+  echo "chop_step_back_uv = $chop_step_back_uv"
+end
 echo "ib_ua = $ib_ua"
 echo "ib_open_ua = $ib_open_ua"
 .endc
