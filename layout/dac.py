@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from drawing import CAPM, MET1, MET2, MET3, MET4, NWELL, VIA3, WIRE, Drawing, mosfet, tap
+from drawing import CAPM, MET1, MET2, MET3, MET4, NWELL, WIRE, Drawing, mim_vias, mosfet, tap
 
 # Unit array
 UNIT = 10.0
@@ -152,13 +152,7 @@ class Side:
 
     def top_vias(self, centre, bottom, width):
         """via3 from a capm to the met4 over it, within a strip of the given width"""
-        offset = (VIA3_GRID - 1) * 0.25
-        for i in range(VIA3_GRID):
-            x = centre - offset + i * 0.5
-            if abs(x - centre) > width / 2 - 0.3:
-                continue
-            for j in range(VIA3_GRID):
-                self.draw.square(VIA3, self.x(x), bottom + UNIT / 2 - offset + j * 0.5, 0.2)
+        mim_vias(self.draw, centre, bottom + UNIT / 2, width, VIA3_GRID, self.x)
 
     def channel_tracks(self, pair):
         """x of each net's track in the channel right of column 2 * pair, in P coordinates"""

@@ -96,6 +96,17 @@ class Drawing:
         self.rect(layer, x1, y - width / 2, x2, y + width / 2)
 
 
+def mim_vias(draw, centre, middle, width, count, place=lambda x: x):
+    """a count x count grid of via3 on a capm, kept within a strip of the given width"""
+    offset = (count - 1) * 0.25
+    for i in range(count):
+        x = centre - offset + i * 0.5
+        if abs(x - centre) > width / 2 - 0.3:
+            continue
+        for j in range(count):
+            draw.square(VIA3, place(x), middle - offset + j * 0.5, 0.2)
+
+
 # Devices
 def contact_column(draw, x, y1, y2):
     """licon, li and mcon down one terminal; returns the met1 extent that covers them"""

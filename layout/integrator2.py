@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from drawing import CAPM, MET1, MET2, MET3, MET4, NWELL, VIA3, WIRE, Drawing, mosfet, tap
+from drawing import CAPM, MET1, MET2, MET3, MET4, NWELL, WIRE, Drawing, mim_vias, mosfet, tap
 from ota import draw_ota
 
 PORTS = ("vdd vss ib x1p x1n x2p x2n vrefp vrefn vcm az azb s1 s1b s2 s2b "
@@ -238,13 +238,7 @@ class Array:
         return left, bottom
 
     def top_vias(self, centre, bottom, width):
-        offset = (VIA3_GRID - 1) * 0.25
-        for i in range(VIA3_GRID):
-            x = centre - offset + i * 0.5
-            if abs(x - centre) > width / 2 - 0.3:
-                continue
-            for j in range(VIA3_GRID):
-                self.draw.square(VIA3, x, bottom + UNIT / 2 - offset + j * 0.5, 0.2)
+        mim_vias(self.draw, centre, bottom + UNIT / 2, width, VIA3_GRID)
 
     def dummy(self, column, row, below):
         """a unit with its top plate tied to the met3 beside it, clear of any strap"""
