@@ -255,3 +255,17 @@ fast_hot_rc_high, about 1.8 times the schematic's, as at the sign-off corners.
 The sar bench, whose conversions run on the extracted DAC and comparator, ran again at the
 four crossings on the same working tree (``signoff sim crossings/narzoom_crossings.toml sar
 -j 2``). Its six SAR codes equal the ideal ones at every crossing.
+
+Drawn integrators
+-----------------
+
+Both integrators are drawn and extracted, and the chopper now changes state several
+microseconds into phase 1, so the ota1, ota2 and sar benches ran again at the four
+crossings on the extracted cells (``signoff sim crossings/narzoom_crossings.toml ota1 ota2
+sar -j 4``, on the working tree of commit 792b071). Every row still holds. The worst figures
+are all at fast_hot_rc_high: OTA gains of 85.0 and 83.8 dB, CMFB phase margins of 90.3 and
+87.6 deg and loop phase margins of 90.6 and 87.9 deg for integrators 1 and 2. The mean step
+of x1 across a change of the chopper is at most 0.57 uV (slow_cold_rc_low) against the
+21.97 uV that the first integrator's own row allows, and the mean of the two chopper states'
+summing-node residual at most 0.038 uV (fast_hot_1v7). The six SAR codes equal the ideal
+ones at every crossing.

@@ -11,7 +11,9 @@ not runs of this project. R7 to R9 and the claim at the end come from a second r
 the first transistor-level converter and of the plan's model and noise budget, and R7's
 figures are from that converter's first CI run. R10 to R13 come from a third review, which read the plans for
 the chopped first integrator and the later additions against the circuit, controller and
-model as built. The table keeps the cases of the parts built so far.
+model as built. R14, R15, R17, R18 and R20 come from a review of a CI run on another machine
+and of the plan for the drawn integrators. The table keeps the cases of the parts built so
+far.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +183,65 @@ model as built. The table keeps the cases of the parts built so far.
      - dac.segment_gain_error_pct, 0.000 % at every corner in the CI run of commit 6fa011c,
        where the extracted wiring adds 5.08 fF a unit to every element and group alike, and
        the model's sine rows, which take every element's capacitance from the extracted DAC.
+   * - R14
+     - The conversion benches' time-outs were half again their wall times in a whole
+       sign-off run on a fast machine (edge 13, convert 14, mismatch 13 and sar 6 minutes
+       against 7.4 to 9.4 measured). A clean-clone CI run of the same commit on another
+       machine of this kind gave no value for any conversion row and ended in SIGNOFF FAIL
+       after 61 minutes, although nothing in the design had changed.
+     - high
+     - Each conversion bench's time-out is half again its wall time in the slowest whole
+       sign-off run on record (edge 46, convert 45, mismatch 40 and sar 19 minutes). A
+       time-out guards against a hung simulation and is not a speed row.
+     - The clean-clone CI run of every landing and the closing note's slowest conversion
+       against its time-out, recorded in the failure notes.
+   * - R15
+     - A planted fault reruns its row at every corner and sample, one run after another.
+       The integrator 2 feedback fault reran the sndr row's fifteen sine runs with their
+       block simulations, and in the run of R14 the faults stage took 1574 s, a quarter of
+       the whole run.
+     - moderate
+     - The fault is aimed at sndr_forced_offset, one sine run at each corner, which the slip
+       still fails (66.02 dB against 72 at tt). It stays a circuit fault that moves a
+       figure of the model, drawn in the schematic and the layout alike so that it reaches
+       the extracted cell.
+     - The faults stage's time in the CI log.
+   * - R17
+     - The integrators were to be drawn as their cores, with the OTA inputs and the CMFB
+       control apart from the nets that drive them, but the configurations, the top cell
+       and the ota benches used wrappers that joined them. A layout key on a wrapper fails
+       LVS on three split nets, and a key on a core goes unused under a listed wrapper, so
+       every conversion would still have run the schematic cores.
+     - high
+     - The wrappers are gone. cells/narzoom.spice, the ota benches and the model's
+       capacitor deck instantiate integrator1_core and integrator2_core and join gp to ap,
+       gn to an and cmo to cmi on their own nets, and every configuration lists the cores as
+       leaf cells. The ota1, ota2 and sine benches gave the same figures and model
+       parameters at tt before and after.
+     - The integrators' LVS in their own configurations, and the conversion benches' netlists,
+       which hold the extracted cores.
+   * - R18
+     - The drawn DAC labelled sp and sn at its bottom corners, about 151 um either side of
+       the centre, so integrator 1 above it would need about 300 um of summing-node wire a
+       side across the row that the driver strip abuts.
+     - moderate
+     - sp and sn run from the x switches outside the tp and tn spines and along the top to
+       met3 ports 2 um either side of the middle of the top edge. tp's spine crosses each
+       run once, at 0.6 um, which adds 1.05 fF between sp and tp.
+     - The DAC configuration with its dac_level_error row (1.259, 0.406 and 1.793 LSB,
+       unchanged), and the assembled core's LVS once it is built.
+   * - R20
+     - The chopped residual is read late in phase 2 as a settled virtual ground, which
+       extracted capacitance cannot move, and integrator 2's loop margin of 89 degrees
+       against 60 would need about 1 pF more on its internal nodes to fail.
+     - moderate
+     - Integrator 1's row is the mean step of x1 across a change of the chopper in both
+       directions, at a tenth of an LSB of F (21.97 uV at x1). Integrator 2's row stays its
+       loop margin, as a check that the extracted cell works. The new row found a step of
+       -197 uV at fast_hot on the schematic, from a chopper that changed inside the kick at
+       the start of phase 1, and the drivers now change it several microseconds later.
+     - The chopper_step row in the first integrator's configuration and the
+       integrator2_phase_margin row in the second's, on the extracted cells.
 
 One claim was not accepted. It put the DAC unit mismatch at 0.28 %, six times the plan's
 figure, from the kit's older per-device capacitor model (2.8 % over the square root of the

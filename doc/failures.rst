@@ -530,6 +530,100 @@ Decision 1.8 times slower when drawn
    lands far inside half a strobe period, and the whole converter's timing rows hold on the
    drawn cell.
 
+Drawn integrators
+-----------------
+
+Chopper changed inside the kick at the start of phase 1
+   The first run of the chopper_step row on the drawn first integrator read -164 uV at
+   fast_hot against 21.97, and the schematic read -197 uV there, so the drawing was not the
+   cause. The start of phase 1 kicks the OTA's outputs by about 80 mV, and x1 and the
+   summing nodes follow it for a few hundred nanoseconds. The chopper latch opened with
+   phase 1, so the chopper changed state while current still flowed through the input
+   chopper into the storage capacitors, and the charge in transit was left on the wrong
+   side. The step had the same sign in both directions, so the + - - + sequence did not
+   cancel it (about 0.9 LSB of F a conversion at fast_hot). On copies of the ota1 deck at
+   fast_hot a change 8 ns before phase 1 read 0.9 uV, and 20, 50, 100, 200 and 500 ns into
+   phase 1 read 62, 45, 19, 3.2 and 0.01 uV. The extracted cell settles more slowly at
+   slow_cold, where 1, 2 and 4 us read 89, 9.7 and 0.04 uV. The drivers now open the
+   chopper latch several microseconds into phase 1 through a slow enable, the ota1 bench
+   changes the chopper 2.5 us into phase 1, and the chop_after_phase2 row holds the drivers
+   to at least 2.6 us after x opens. The row then read -0.11, 3.19 and -0.17 uV extracted at
+   tt, slow_cold and fast_hot, and the schematic 0.002, 0.57 and 0.0001 uV (``signoff run
+   signoff/narzoom_integrator1.toml --only spec`` and ``signoff sim signoff/narzoom.toml
+   ota1 --samples 0`` on commit b92f964).
+
+Slow enable shorter in the converter than alone
+   The first slow enable, four long pfets into five MIM units, rose 2.9 us after phase 1 in
+   a standalone transient with the fast_hot models, but the convert bench at fast_hot read
+   only 1.66 us from x opening to the chopper's change, against the 2.6 us that the row
+   asks. The cause in the converter was not found. Eight pfets in series read 6.3 us alone
+   and 4.08 us in the convert bench at fast_hot, with every code within 1 LSB of the ideal
+   (working tree of commit 792b071, both integrators extracted).
+
+Slow enable drew 0.6 uA
+   The first slow enable read its ramp with a minimum inverter, which conducted through
+   the microseconds of the ramp and drew 0.64 uA at ff, 1.9 V and 100 C in a standalone
+   transient. An inverter of l = 4 devices in its place brought it to 50 nA.
+
+Magic's DRC crashed on the first integrator
+   Magic's full DRC segfaulted in about a third of runs on the first drawing of the first integrator
+   (10 of 30 runs of the script that signoff writes). In drcTile the list of wide met3
+   rectangles that the met3.3d rule fills is cleared only once a pass, and the capm.11 check
+   (met3 to MIM spacing) later reads its rectangles from that stale list whenever it is not
+   empty, with a count from its own list. Each capacitor column's bottom plates were one
+   met3 strip along the whole column, which split the MIM plane into up to 20 tiles beside
+   one edge, so the check read past the list's 8 entries into the heap. Each unit now has
+   its own bottom plate, joined to the next by a 6 um met3 neck under the top-plate strap,
+   and 100 runs in a row finished with no crash and no read past the list. The DAC and the
+   second integrator still make reads inside the list's 8 entries, as they always have,
+   and never crashed in 20 runs each. Those reads can make capm.11 look at the wrong area,
+   so the capm.11 result on a MIM array rests on KLayout's DRC as much as on Magic's.
+
+Step read at the default tolerance
+   At the default reltol the chopper step read 26.8 uV on the schematic at tt, at 1e-4
+   9.3 uV, at 1e-5 6.4 uV and at 1e-6 6.2 uV. The ota1 bench reads the step in a second
+   transient at reltol = 1e-6 after every other figure, which keeps the default tolerance.
+
+Extracted chopper step off by a variable name
+   ngspice read ``$cycle-0.02`` as a variable named ``cycle-0.02``, so every step
+   measurement failed in the first run. The bench writes ``$cycle - 0.02``.
+
+Layout rules met on the way
+   The tap strips' contacts sat off the 5 nm grid (licon.2, licon.3, ct.1, mcon.2), a riser
+   ended at its last via3's centre (m4.3_a), the wide cascodes of the first integrator's OTA
+   lay more than 15 um from a tap (LU.2, LU.3), a 0.3 um met2 join between a via2 and a
+   via1 made a notch (m2.2), the via stacks' met3 pads were under the minimum area (m3.6),
+   and met3 hops between the first integrator's capacitor columns came too close to the MIM
+   plates (capm.2b_a, capm.11). Each was found by the configurations' DRC while the blocks
+   were drawn and mended in the scripts: the contacts and parts snapped, the riser
+   extended 0.2 um past its via, tap strips between the mirror rows and the cascodes, 0.4
+   um joins, 0.42 x 0.6 um met3 pads, and the risers passing the higher buses in met1.
+
+Summing-node ports moved to the DAC's top edge
+   With sp and sn run from the x switches to the middle of the DAC's top edge, the first
+   route 2 um above the top bus raised the sp to tp coupling from 0.33 to 1.81 fF. A gap of
+   4 um, an earlier jog away from tp's riser and the tp spine narrowed to 0.6 um where it
+   crosses the run brought it to 1.05 fF (``signoff extract signoff/narzoom_dac.toml dac``).
+   tp's spine still crosses the sp run once, because tp wraps the array's left side and top
+   and meets the switch strip beside the x switch. Each summing node now carries about
+   28.6 fF, most of it 26 fF of met3 to the substrate, against 2.3 fF before. The
+   dac_level_error row read 1.259, 0.406 and 1.793 LSB before and after.
+
+Stale fault patches
+   The DAC's wrong-track patch still pointed at line 311 of the script when its target had
+   moved to line 168, and it applied only at an offset. The output-chopper fault on the
+   first integrator no longer applied once the schematic's wire estimates were gone. Both
+   make the same change as before with their line numbers and context refreshed.
+
+Cost of the drawn integrators
+   The 30-cycle scratch run of the edge deck at tt, run side by side on commit b92f964 with
+   and without the layout keys of both integrators, took 15,294 and 15,485 timepoints and
+   156.3 and 200.9 CPU seconds of transient analysis: 1.2 % more timepoints and 28 % more
+   CPU time. The extracted cores bring 2,066 wiring capacitors and 238 dummy MIM units
+   shorted to vss into the converter's netlist. Without the keys the same scratch run had
+   already grown from the 13,881 timepoints of the drawn comparator's price to 15,294 with
+   the slow chopper enable and the DAC's new summing-node route, which were not priced apart.
+
 Model
 -----
 

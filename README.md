@@ -64,7 +64,7 @@ The one open row is the controller bench's check at exactly −1.2 V, where it e
 
 The project needs `signoff`, the sign-off command installed on this machine, and the tools that it drives (ngspice with XSPICE, Verilator, Icarus Verilog, the stock OpenROAD flow under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`). Only a run whose last line reads `SIGNOFF PASS` is signed off. Items not met yet are listed in `signoff/pending`, which every run prints.
 
-`make` builds the gm/ID tables, the controller for d_cosim, the model with the controller under Verilator, and the GDS of the two drawn blocks (build/gds/dac.gds and build/gds/comparator.gds, drawn with gdstk, which `requirements.txt` pins). Each signs off alone with DRC, LVS, extraction and its own bench: the DAC with `signoff run signoff/narzoom_dac.toml` and the comparator with `signoff run signoff/narzoom_comparator.toml`.
+`make` builds the gm/ID tables, the controller for d_cosim, the model with the controller under Verilator, and the GDS of the four drawn blocks (build/gds/dac.gds, comparator.gds, integrator1.gds and integrator2.gds, drawn with gdstk, which `requirements.txt` pins). Each signs off alone with DRC, LVS, extraction and its own bench: `signoff run signoff/narzoom_dac.toml`, `narzoom_comparator.toml`, `narzoom_integrator1.toml` and `narzoom_integrator2.toml`.
 
 To run the tests, the sign-off of every configuration in `signoff/` and print the open items:
 
@@ -79,7 +79,7 @@ Other targets:
 | `make records` | the long model records (a ramp for DNL and INL, a long sine, the older capacitor mismatch model) and two transistor conversions outside CI, one at +1.19 V and the edge bench's input with chop_en low |
 | `make plots PLOT_RUN=folder PLOT_LABEL=name` | redraws the datasheet's plots from a sign-off run's output folder |
 | `make flow` and `make controller-picture` | the controller through the stock OpenROAD flow, and its layout picture |
-| `make picture` | redraws doc/dac_layout.png and doc/comparator_layout.png from the GDS with KLayout's Python module |
+| `make picture` | redraws the layout pictures of the four drawn blocks in doc/ from the GDS with KLayout's Python module |
 | `make crossings` | the block benches at the crossings of the specification's ranges |
 
 ## Layout of the repository
@@ -92,8 +92,8 @@ Other targets:
 | flow | the script, configuration and constraints of the controller's OpenROAD flow |
 | benches | ngspice benches under the names that the limits use, the Python benches and the scripts that read the decks' outputs |
 | analysis | the measurement library that the benches, the tests and the plots share: code readout, the FFT, runs of the model, the model's parameters from block simulations and the parser of the controller bench's log |
-| layout | the gdstk scripts that draw the DAC and the comparator, their shared drawing helpers, and the scripts that render the drawn blocks' and the controller's pictures |
-| signoff | the three configurations (the whole converter, the drawn DAC alone and the drawn comparator alone), their locked limits and the pending list |
+| layout | the gdstk scripts that draw the DAC, the comparator and both integrators, the folded-cascode OTA that both integrator scripts place, their shared drawing helpers, and the scripts that render the drawn blocks' and the controller's pictures |
+| signoff | the five configurations (the whole converter, and the drawn DAC, comparator, first integrator and second integrator alone), their locked limits, the locked corners of the blocks still to be drawn, and the pending list |
 | crossings | the configuration that runs the block benches at the crossings of the specification's ranges |
 | records | the configuration of the long records outside CI |
 | tests | pytest tests of the measurement code, the model and the controller, the controller's testbenches, test cases and planted faults |
