@@ -53,8 +53,9 @@ whatever auto-zero leaves behind (its frozen noise, charge injection and mismatc
 changes sign with the chopper while the signal path does not. The decimator weighs the fine
 cycles by a ramp, and the + - - + sequence cancels a constant and a ramp in each group of
 four cycles, so no more than about 1/4005 of the frozen error reaches F. The chopper changes
-state at the start of phase 1, after the DAC has left the summing nodes, through a latch in
-the switch drivers that is transparent only in phase 1. Tie chop_en high unless you need the
+state several microseconds into phase 1, through a latch in the switch drivers that opens only
+once x1 has settled from the start of phase 1, because a change inside that settling leaves
+a step of x1 that has the same sign in both directions. Tie chop_en high unless you need the
 unchopped mode. A change of chop_en or a reset during a conversion can corrupt only that
 conversion.
 
@@ -169,8 +170,9 @@ Results
 -------
 
 Every figure below comes from the CI run of commit c544353 on a clean clone (2026-12-22,
-``signoff run`` of the three configurations), except where a row names a record made outside
-CI. The source column says where a figure comes from: transistors with the drawn DAC and
+``signoff run`` of the three configurations), before the integrators were drawn, except where
+a row names a record made outside CI. The section on the drawn integrators gives the figures
+that moved with their extraction, from the CI run of commit 71f5919. The source column says where a figure comes from: transistors with the drawn DAC and
 comparator extracted and every other block as its schematic, a block schematic alone, a
 drawn block alone, the real-number model, or the controller's RTL and routed layout. The
 model's parameters come from block simulations at the same corner, with the DAC's
@@ -513,6 +515,74 @@ loop's model does. The latch wiring makes the decision about 1.8 times slower, w
 design failures describe. It still lands far inside half a strobe period, and the timing
 rows of the converter hold on the drawn cell.
 
+Drawn integrators
+-----------------
+
+Both integrators are drawn by short scripts, layout/integrator1.py (418.0 x 209.4 um) and
+layout/integrator2.py (179.7 x 132.6 um), which place the same folded-cascode OTA from
+layout/ota.py at their own sizes. In the OTA the input pair is two fingers a device in
+A B B A with a dummy at each end, each row of mirror units interleaves its mirrors with
+dummies at the ends, and the output cascodes are mirrored about the centre line. Every
+capacitor is built of the DAC's MIM unit (5 x 5 um in integrator 2), with its P and N
+columns interleaved in one array inside a ring of dummies. Integrator 1 brings sp and sn
+out on its bottom edge, facing the DAC's top-edge ports, and every chopper switch is the
+same drawn cell, so both chopper states are wired alike. The converter, the OTA benches and
+the model's block simulations run both cores extracted: integrator 1 with 106 MOSFETs and
+305 wiring capacitors, integrator 2 with 94 MOSFETs and 650 (the cells of the edge bench in
+the CI run of commit 71f5919).
+
+The chopper changes state several microseconds into phase 1, at least 4.08 us after x
+opens at fast_hot and 7.70 us at slow_cold in the convert bench, after x1 has settled from
+the kick that the start of phase 1 gives it. A change at the start of phase 1 left a step of
+x1 with the same sign in both directions (-197 uV on the schematic at fast_hot), which the
++ - - + sequence does not cancel. The first integrator's own row holds the mean step of the
+two directions to a tenth of an LSB of F, 21.97 uV at x1.
+
+The table sets the extracted cells (CI run of commit 71f5919) beside the schematics (CI run
+of commit c544353). The OTA figures come from the ota1 and ota2 benches, and the chopper step
+from the first integrator's own configuration, run outside CI on commit b92f964
+(``signoff run signoff/narzoom_integrator1.toml --only spec``). The second integrator's own
+configuration read a loop margin of 89.9, 112.9 and 87.4 deg at tt, slow_cold and fast_hot
+(``signoff run signoff/narzoom_integrator2.toml`` on commit 22700c9, outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, extracted (schematic)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - OTA1 open-loop DC gain
+     - 85.9 dB
+     - 85.7 dB (85.9 dB)
+     - 86.5 dB
+   * - OTA2 open-loop DC gain
+     - 84.8 dB
+     - 84.6 dB (84.7 dB)
+     - 85.3 dB
+   * - CMFB phase margin, integrators 1 and 2
+     - 94.6 and 89.9 deg
+     - 134.7 and 106.0 deg
+     - 90.4 and 87.3 deg (90.6 and 87.9 deg)
+   * - Differential loop phase margin, integrators 1 and 2
+     - 95.1 and 89.9 deg
+     - 131.7 and 112.7 deg
+     - 90.8 and 87.4 deg (91.4 and 89.0 deg)
+   * - Step of x1 across a change of the chopper, mean of both directions
+     - -0.11 uV
+     - 3.19 uV
+     - -0.17 uV (-197 uV before the change of the chopper's timing)
+   * - Model SNDR, worst of five mismatch samples
+     - 85.36 dB
+     - 85.67 dB
+     - 85.12 dB (83.09 dB)
+
+The schematic column gives the worst corner of the run of commit c544353 only. The model's
+SNDR rose by about 2 dB at every corner, and the supply current at tt is 5.94 uA against
+5.88 uA. The extracted wiring adds 1.2 % to a conversion's timepoints and about 28 % to its
+CPU time, which the design failures record.
+
 Records outside CI
 ------------------
 
@@ -574,15 +644,28 @@ Plots
 
 .. figure:: dac_layout.png
 
-   The drawn DAC, 309.4 x 165.9 um, by layout/dac.py: seven upper elements of 8 units spread
-   over each 8 x 8 array, the binary groups and the extra unit at its centre, and the switch
-   strip below.
+   The drawn DAC, 309.4 x 171.6 um, by layout/dac.py: seven upper elements of 8 units spread
+   over each 8 x 8 array, the binary groups and the extra unit at its centre, the switch
+   strip below, and sp and sn brought up to the middle of the top edge.
 
 .. figure:: comparator_layout.png
 
    The drawn comparator, 40.1 x 33.4 um, by layout/comparator.py: the mux below the tail
    device, the input pair and the latch mirrored about the centre line, and the inverters
    and SR latch at the right end.
+
+.. figure:: integrator1_layout.png
+
+   The drawn first integrator, 418.0 x 209.4 um, by layout/integrator1.py: the offset-storage,
+   integrating and CMFB capacitors as three arrays of interleaved P and N columns in rings of
+   dummies, the switch strip above them and the OTA at the top, with sp and sn on the bottom
+   edge.
+
+.. figure:: integrator2_layout.png
+
+   The drawn second integrator, 179.7 x 132.6 um, by layout/integrator2.py: the capacitor
+   array of interleaved P and N columns in a ring of dummies at the top, the buses and the
+   switch strip, and the OTA at the bottom.
 
 .. figure:: controller_layout.png
 

@@ -624,6 +624,31 @@ Cost of the drawn integrators
    already grown from the 13,881 timepoints of the drawn comparator's price to 15,294 with
    the slow chopper enable and the DAC's new summing-node route, which were not priced apart.
 
+CI time with the drawn integrators
+   The clean-clone CI run of commit 71f5919, the first with both integrators extracted in
+   the converter, took 74 min 54 s of wall time and 425 min 18 s of CPU time, and ended
+   SIGNOFF FAIL on two planted faults (next note). The narzoom configuration's rows took 3037 s. A whole
+   conversion took 62,513 to 72,357 timepoints and 1,287 to 1,785 CPU seconds of transient
+   analysis with the rest of CI beside it, and the conversion benches took 21.6 to 29.8
+   (edge), 23.4 to 27.8 (convert), 24.5 (mismatch) and 10.7 to 12.3 (sar) minutes of wall
+   time, so the slowest, the edge conversion at slow_cold, used 65 % of its 46-minute
+   time-out. That is just under the 30.3 minutes of the slowest run on record, so the
+   time-outs stay. A machine twice as slow would now miss them, and the ota1 bench's second
+   transient for the chopper step, which every run of that bench makes (ten mismatch
+   samples and the two planted faults on it included), adds about a minute and a half to
+   each. Moving the step into a deck of its own that only the first integrator's row runs
+   is the first lever, and it was not tried in this change.
+
+Planted faults that no longer reached the drawn first integrator
+   In the same run the faults ota1_cascode_on_wrong_bias and ota1_output_chopper_uncrossed
+   were not caught, because each patched only cells/integrator1.spice, and with the layout
+   key every bench simulates the cell extracted from the drawing. The output-chopper slip
+   now crosses the same pair in the drawing's switch table too, so LVS still matches and
+   the extracted cell carries it: the ota1 bench at tt then read a mean residual of the two
+   chopper states of 0.14 V against 7.3 uV (working tree after commit 71f5919, outside CI).
+   The cascode slip needs the OTA drawing's cascode gate net as an argument, because one
+   function draws both integrators' OTAs, so it stands on the pending list.
+
 Model
 -----
 

@@ -18,40 +18,42 @@ Build everything, then convert an input on the real-number model with ideal para
     make
     make convert VIN=0.25
 
-`make convert VIN="0.25 -0.8" PARAMS=file` converts several inputs, with a parameter file that a sine or convert bench wrote from its block simulations. One conversion on transistors, with the drawn DAC and comparator extracted, prints `code_1` beside `ideal_1`. The edge bench took 7.4 to 9.4 minutes of wall time at each corner in the CI run of commit c544353:
+`make convert VIN="0.25 -0.8" PARAMS=file` converts several inputs, with a parameter file that a sine or convert bench wrote from its block simulations. One conversion on transistors, with the drawn DAC, comparator and integrators extracted, prints `code_1` beside `ideal_1`. The edge bench took 21.6 to 29.8 minutes of wall time at each corner in the CI run of commit 71f5919, with the rest of CI running beside it:
 
     signoff sim signoff/narzoom.toml edge --corner tt
 
 ## Results
 
-These figures come from the CI run of commit c544353 on a clean clone, on 2026-12-22. It passed its tests (210 passed, 2 listed misses) and ended SIGNOFF OPEN for narzoom, whose one open row is on the pending list, and SIGNOFF PASS for narzoom_comparator and narzoom_dac, in 30 min 38 s of wall time and 150 min 45 s of CPU time. Every row ran with chop_en and dem_en high, except the ones that name either of them low. Rows marked transistors ran with the drawn DAC and comparator extracted and every other block as its schematic. Rows marked model ran on parameters from block simulations at the same corner, with the DAC's capacitances taken element by element and the comparator's offsets and input capacitance from their extracted netlists. Drawn DAC marks the extracted DAC alone, loaded by the comparator's schematic, and drawn comparator the extracted comparator alone. Every figure marked transistors, model or drawn comparator therefore comes from the extracted comparator. doc/datasheet.rst has every corner, the noise estimates and the plots.
+These figures come from the CI run of commit 71f5919 on a clean clone, on 2026-12-22. It passed its tests (210 passed, 2 listed misses), and every row of narzoom was met but the open one on the pending list, in 74 min 54 s of wall time and 425 min 18 s of CPU time. It ended SIGNOFF FAIL, because two planted faults patched only the first integrator's schematic, which the converter no longer simulates, and the configurations after narzoom did not run. The failure notes give the mending. The rows of the drawn blocks' own configurations come from runs outside CI named in the datasheet. Every row ran with chop_en and dem_en high, except the ones that name either of them low. Rows marked transistors ran with the drawn DAC, comparator and both integrators extracted and the bias, the phase generator and the switch drivers as their schematics. Rows marked model ran on parameters from block simulations at the same corner, with the DAC's and both integrators' capacitances, both OTAs' gains and swings, and the comparator's offsets and input capacitance from their extracted netlists. Rows marked extracted OTAs ran the ota1 and ota2 benches on the extracted integrators, fed by the bias schematic. Drawn DAC, drawn comparator, drawn integrator 1 and drawn integrator 2 mark a block's own configuration, where that block alone is extracted. doc/datasheet.rst has every corner, the noise estimates and the plots.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
-| SNDR, 1.62 Vpp 0.49 Hz sine, five mismatch samples a corner | at least 72 dB | 83.09 dB | fast_hot | model |
-| the same with chop_en low | at least 72 dB | 75.16 dB | fast_hot | model |
-| the same with dem_en low | at least 72 dB | 82.19 dB | fast_hot | model |
-| the same with the kit's older MIM mismatch model added, stretch | at least 72 dB | 74.66 dB | fast_hot | model |
-| SNDR with the comparator offset forced to ±24 mV | at least 72 dB | 84.09 dB | fast_hot | model |
-| SNDR stretch, without mismatch | at least 78 dB | 83.63 dB | fast_hot | model |
-| SFDR stretch, without mismatch | at least 86 dB | 99.6 dB | tt | model |
-| model against transistors, three DC inputs, noise off | at most 8 LSB | 1 LSB | fast_hot | model, transistors |
+| SNDR, 1.62 Vpp 0.49 Hz sine, five mismatch samples a corner | at least 72 dB | 85.12 dB | fast_hot | model |
+| the same with chop_en low | at least 72 dB | 75.59 dB | fast_hot | model |
+| the same with dem_en low | at least 72 dB | 84.04 dB | fast_hot | model |
+| the same with the kit's older MIM mismatch model added, stretch | at least 72 dB | 75.10 dB | fast_hot | model |
+| SNDR with the comparator offset forced to ±24 mV | at least 72 dB | 85.64 dB | fast_hot | model |
+| SNDR stretch, without mismatch | at least 78 dB | 86.05 dB | fast_hot | model |
+| SFDR stretch, without mismatch | at least 86 dB | 102.6 dB | fast_hot | model |
+| model against transistors, three DC inputs, noise off | at most 8 LSB | 1 LSB | slow_cold | model, transistors |
 | DC code error, three inputs inside ±1.1 V | at most 32 LSB | 1 LSB | tt | transistors |
 | code error beside a coarse transition | at most 64 LSB | 0 | every corner | transistors |
 | SAR code error in test mode | at most 1 coarse LSB | 0 | every corner | transistors |
-| DC code error under mismatch, two samples | at most 32 LSB | 1 LSB | tt | transistors |
-| supply current | at most 25 uA | 5.88 uA | tt | transistors |
-| time from x opening at the end of phase 2 to a change of the chopper | at least 0 ns | 10.79 ns | tt | transistors |
-| time from the last move of a leg's selected bit to the start of phase 2 | at least 0 ns | 24.53 ns | fast_hot | transistors |
+| DC code error under mismatch, two samples | at most 32 LSB | 2 LSB | tt | transistors |
+| supply current | at most 25 uA | 5.94 uA | tt | transistors |
+| time from x opening at the end of phase 2 to a change of the chopper | at least 2600 ns | 4080 ns | fast_hot | transistors |
+| time from the last move of a leg's selected bit to the start of phase 2 | at least 0 ns | 24.89 ns | fast_hot | transistors |
 | DAC level error, 65 levels | at most 8 LSB | 1.79 LSB | fast_hot | drawn DAC |
-| OTA1 and OTA2 DC gain | at least 72 dB | 85.9 and 84.7 dB | slow_cold | schematic |
-| CMFB phase margins | at least 50 deg | 87.9 deg | fast_hot | schematic |
-| integrator loop phase margins, chopper switches in the loop | at least 60 deg | 89.0 deg | fast_hot | schematic |
+| OTA1 and OTA2 DC gain | at least 72 dB | 85.7 and 84.6 dB | slow_cold | extracted OTAs |
+| CMFB phase margins | at least 50 deg | 87.3 deg | fast_hot | extracted OTAs |
+| integrator loop phase margins, chopper switches in the loop | at least 60 deg | 87.4 deg | fast_hot | extracted OTAs |
+| the second integrator's loop margin in its own configuration | at least 60 deg | 87.4 deg | fast_hot | drawn integrator 2 |
+| step of x1 across a change of the chopper, mean of both directions | at most 21.97 uV | 3.19 uV | slow_cold | drawn integrator 1 |
 | bias start-up | at most 100 us | 1.74 us | slow_cold | schematic |
 | comparator offset sigma, 30 samples | at most 8 mV | 2.45 mV | tt | drawn comparator |
 | the same in the drawn comparator's own configuration | at most 8 mV | 2.45 mV | tt | drawn comparator |
-| auto-zero residual, chopper in its + state, ten samples | at most 73 uV | 8.39 uV | tt | schematic |
-| mean auto-zero residual of the two chopper states, ten samples | at most 7.3 uV | 0.46 uV | tt | schematic |
+| auto-zero residual, chopper in its + state, ten samples | at most 73 uV | 7.96 uV | tt | extracted OTAs |
+| mean auto-zero residual of the two chopper states, ten samples | at most 7.3 uV | 0.52 uV | tt | extracted OTAs |
 | controller bench around the model, failed checks | 0 | 1 of 291,079, not met | | RTL |
 | upper element vectors in the same bench, failed checks | 0 | 0 of 71,223 | | RTL |
 | reset test, unknown outputs | 0 | 0 | | RTL |
