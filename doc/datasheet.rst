@@ -540,10 +540,11 @@ two directions to a tenth of an LSB of F, 21.97 uV at x1.
 
 The table sets the extracted cells (CI run of commit 71f5919) beside the schematics (CI run
 of commit c544353). The OTA figures come from the ota1 and ota2 benches, and the chopper step
-from the first integrator's own configuration, run outside CI on commit b92f964
-(``signoff run signoff/narzoom_integrator1.toml --only spec``). The second integrator's own
-configuration read a loop margin of 89.9, 112.9 and 87.4 deg at tt, slow_cold and fast_hot
-(``signoff run signoff/narzoom_integrator2.toml`` on commit 22700c9, outside CI).
+from the first integrator's own configuration. The four drawn blocks' configurations ran
+outside CI on a clean clone of commit a7d7df7 (``signoff run`` of each, all SIGNOFF PASS):
+the second integrator's loop margin read 89.9, 112.9 and 87.4 deg at tt, slow_cold and
+fast_hot, the DAC's level error 1.259, 0.406 and 1.793 LSB, and the drawn comparator's
+offset sigma 2.45 mV over 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -570,9 +571,9 @@ configuration read a loop margin of 89.9, 112.9 and 87.4 deg at tt, slow_cold an
      - 131.7 and 112.7 deg
      - 90.8 and 87.4 deg (91.4 and 89.0 deg)
    * - Step of x1 across a change of the chopper, mean of both directions
-     - -0.11 uV
-     - 3.19 uV
-     - -0.17 uV (-197 uV before the change of the chopper's timing)
+     - 0.12 uV
+     - 3.13 uV
+     - 0.18 uV (-197 uV before the change of the chopper's timing)
    * - Model SNDR, worst of five mismatch samples
      - 85.36 dB
      - 85.67 dB

@@ -24,7 +24,7 @@ Build everything, then convert an input on the real-number model with ideal para
 
 ## Results
 
-These figures come from the CI run of commit 71f5919 on a clean clone, on 2026-12-22. It passed its tests (210 passed, 2 listed misses), and every row of narzoom was met but the open one on the pending list, in 74 min 54 s of wall time and 425 min 18 s of CPU time. It ended SIGNOFF FAIL, because two planted faults patched only the first integrator's schematic, which the converter no longer simulates, and the configurations after narzoom did not run. The failure notes give the mending. The rows of the drawn blocks' own configurations come from runs outside CI named in the datasheet. Every row ran with chop_en and dem_en high, except the ones that name either of them low. Rows marked transistors ran with the drawn DAC, comparator and both integrators extracted and the bias, the phase generator and the switch drivers as their schematics. Rows marked model ran on parameters from block simulations at the same corner, with the DAC's and both integrators' capacitances, both OTAs' gains and swings, and the comparator's offsets and input capacitance from their extracted netlists. Rows marked extracted OTAs ran the ota1 and ota2 benches on the extracted integrators, fed by the bias schematic. Drawn DAC, drawn comparator, drawn integrator 1 and drawn integrator 2 mark a block's own configuration, where that block alone is extracted. doc/datasheet.rst has every corner, the noise estimates and the plots.
+These figures come from the CI run of commit 71f5919 on a clean clone, on 2026-12-22. It passed its tests (210 passed, 2 listed misses), and every row of narzoom was met but the open one on the pending list, in 74 min 54 s of wall time and 425 min 18 s of CPU time. It ended SIGNOFF FAIL, because two planted faults patched only the first integrator's schematic, which the converter no longer simulates, and the configurations after narzoom did not run. The failure notes give the mending. The rows of the four drawn blocks' own configurations come from `signoff run` of each on a clean clone of commit a7d7df7, outside CI, where all four ended SIGNOFF PASS. Every row ran with chop_en and dem_en high, except the ones that name either of them low. Rows marked transistors ran with the drawn DAC, comparator and both integrators extracted and the bias, the phase generator and the switch drivers as their schematics. Rows marked model ran on parameters from block simulations at the same corner, with the DAC's and both integrators' capacitances, both OTAs' gains and swings, and the comparator's offsets and input capacitance from their extracted netlists. Rows marked extracted OTAs ran the ota1 and ota2 benches on the extracted integrators, fed by the bias schematic. Drawn DAC, drawn comparator, drawn integrator 1 and drawn integrator 2 mark a block's own configuration, where that block alone is extracted. doc/datasheet.rst has every corner, the noise estimates and the plots.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ These figures come from the CI run of commit 71f5919 on a clean clone, on 2026-1
 | CMFB phase margins | at least 50 deg | 87.3 deg | fast_hot | extracted OTAs |
 | integrator loop phase margins, chopper switches in the loop | at least 60 deg | 87.4 deg | fast_hot | extracted OTAs |
 | the second integrator's loop margin in its own configuration | at least 60 deg | 87.4 deg | fast_hot | drawn integrator 2 |
-| step of x1 across a change of the chopper, mean of both directions | at most 21.97 uV | 3.19 uV | slow_cold | drawn integrator 1 |
+| step of x1 across a change of the chopper, mean of both directions | at most 21.97 uV | 3.13 uV | slow_cold | drawn integrator 1 |
 | bias start-up | at most 100 us | 1.74 us | slow_cold | schematic |
 | comparator offset sigma, 30 samples | at most 8 mV | 2.45 mV | tt | drawn comparator |
 | the same in the drawn comparator's own configuration | at most 8 mV | 2.45 mV | tt | drawn comparator |
