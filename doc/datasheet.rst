@@ -532,7 +532,8 @@ the model's block simulations run both cores extracted: integrator 1 with 106 MO
 the CI run of commit 71f5919).
 
 The chopper changes state several microseconds into phase 1, at least 4.08 us after x
-opens at fast_hot and 7.70 us at slow_cold in the convert bench, after x1 has settled from
+opens at fast_hot and 7.70 us at slow_cold in the convert bench (CI run of commit 71f5919),
+after x1 has settled from
 the kick that the start of phase 1 gives it. A change at the start of phase 1 left a step of
 x1 with the same sign in both directions (-197 uV on the schematic at fast_hot), which the
 + - - + sequence does not cancel. The first integrator's own row holds the mean step of the

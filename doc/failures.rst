@@ -541,8 +541,8 @@ Chopper changed inside the kick at the start of phase 1
    phase 1, so the chopper changed state while current still flowed through the input
    chopper into the storage capacitors, and the charge in transit was left on the wrong
    side. The step had the same sign in both directions, so the + - - + sequence did not
-   cancel it (about 0.9 LSB of F a conversion at fast_hot). On copies of the ota1 deck at
-   fast_hot a change 8 ns before phase 1 read 0.9 uV, and 20, 50, 100, 200 and 500 ns into
+   cancel it (about 0.9 LSB of F a conversion at fast_hot). On copies of the ota1 deck of
+   commit 5ad3579 at fast_hot a change 8 ns before phase 1 read 0.9 uV, and 20, 50, 100, 200 and 500 ns into
    phase 1 read 62, 45, 19, 3.2 and 0.01 uV. The extracted cell settles more slowly at
    slow_cold, where 1, 2 and 4 us read 89, 9.7 and 0.04 uV. The drivers now open the
    chopper latch several microseconds into phase 1 through a slow enable, the ota1 bench
